@@ -1,0 +1,64 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. Each finding is listed below with the test or run that covers it. "Not yet built" means that the covering part does not exist and that the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Counting from a zero integrator whose first decision is taken in reset gives floor(255 v + 1). The centre of code 32 reads 33 and code 0 never appears.
+     - Two reset cycles, one forced period with the DAC held in the one state that is not counted, then 256 counted periods and the latch (260 cycles).
+     - ``conversion_typical`` at codes 32, 128 and 224 on transistors. The model rows and the controller bench are not yet built.
+   * - R2
+     - medium
+     - The switch resistance leaves Ron (vin - vdac) / R on Cint at the end of reset. When the DAC follows the comparator during reset, that residue depends on the previous code, so back-to-back codes can differ.
+     - FORCE holds the DAC in the one state through reset. The reset switch is a transmission gate whose PMOS well is tied to the summing node, with an on-resistance well under 2 kOhm at ss_cold.
+     - ``conversion_repeat``, and the residue of each conversion that the repeat bench prints (``residue_first_mv``, ``residue_second_mv``). Switch on-resistance from ``benches/reset_switch.sp``.
+   * - R3
+     - high
+     - The CPU budget had no basis, and a chain of kit delay cells would dominate the time step.
+     - One delay stage for CLKD (an rppd and cap_cmim RC into a kit buffer). CPU time a cycle is measured on a transistor conversion and recorded in the README.
+     - Measured CPU time of the conversion bench and the wall time of ``.ci/run``, in the README.
+   * - R4
+     - medium
+     - A bench that holds RST_N low for long clears an ``.ic`` preset before phase 0, so the repeat rows pass without the case that they state.
+     - The repeat bench releases RST_N 2 ns after time zero and its first CLKD edge follows at once, so the first conversion's own reset clears the preset. ``preset_v`` is printed.
+     - ``conversion_mismatch`` and ``conversion_repeat``, with ``preset_v``.
+   * - R5
+     - low
+     - A chain of kit delay cells slows by 1.57 from tt to ss at 1.08 V and 125 C, which pushes the loop delay to 0.22 T and BIT close to its sampling edge at 80 MHz.
+     - The controller runs on CLKD and samples BIT on its falling edge. The single RC delay stage must exceed the comparator decision and SR latch by 1 ns at every corner and crossing.
+     - Crossing runs of the comparator and fast benches at ss, 1.08 V and 125 C are not yet run.
+   * - R6
+     - low
+     - Under d_cosim the controller draws no current, so the power figure leaves it out.
+     - The flow reports the controller's power, and a goal holds the sum to 1.5 mW.
+     - Not yet built (the flow). ``conversion.power_mw`` covers the analog blocks, clocking and references only.
+   * - R7
+     - low
+     - VALID was defined both as a pulse after every conversion and as a change of CODE.
+     - VALID is high for one cycle after every conversion.
+     - ``rtl/cosim_smoke.sp`` shows one VALID pulse per conversion. The self-checking controller bench is not yet built.
+   * - R8
+     - medium
+     - A flip-flop clocked half a period late moves the code edges of the ideal loop by up to 0.37 LSB, most of the DNL budget.
+     - CLKD is delayed by about 3 ns (0.12 T at 40 MHz).
+     - Not yet built (model DNL row with the loop delay taken from the comparator and flip-flop benches).
+   * - S1
+     - medium
+     - Unequal delays from CLKD to the DAC output for a rising and a falling bit stretch every run of ones. A 0.25 ns difference costs about 1.2 LSB at code 128, which no row sees because the model has no such term and the corner conversions test only code 208.
+     - The flip-flop has a true and a complement core, and the DAC drivers are sized for even edges. The difference of the differential crossing times is held to 50 ps at every corner by the project row ``dac_skew``.
+     - ``dac_skew`` (``benches/dac.sp``) at tt, ss_cold and ff_hot. Passing the measured skew to the model and running the agreement bench at code 128 are not yet built.
+   * - S2
+     - medium
+     - With RST high during the operating point, an ``.ic`` on the integrator outputs leaves only a few percent of the preset on Cint, while ``preset_v`` read at the outputs still reports the full value.
+     - The repeat bench holds the reset switch gates open at time zero with ``.ic``, sets both plates of each Cint, and reports ``preset_v`` as the differential voltage across the capacitors when the reset switches close.
+     - ``conversion_mismatch`` and ``conversion_repeat``, with ``preset_v``.
