@@ -28,7 +28,7 @@ $(PYTHON):
 sim: all $(PYTHON)
 	signoff sim signoff/adc.toml conversion --corner tt --at input_code=128
 
-pytest: $(PYTHON)
+pytest: rtl $(PYTHON)
 	$(PYTHON) -m pytest tests
 
 signoff: all $(PYTHON)
