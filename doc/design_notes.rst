@@ -24,6 +24,15 @@ Gain measured with large resistors
 Loop bench operating point
    The DAC held in one state puts 2.5 uA on each summing node, which no DC state of the integrator balances with the sensor at 0.6 V. The loop bench moves the sensor voltages with a servo whose time constant is 1e9 s, so the operating point is a full-scale input and the AC response is untouched.
 
+Comparator
+----------
+
+Offset of the first cut
+   The first comparator had an offset sigma of 9.4 mV. Perturbing one device at a time showed that the latch PMOS pair and the switches driven by the preamplifier dominated. Those devices got longer channels and the input pair was widened, which gives 5.1 mV (20 fixed-seed mismatch runs at tt in a plain ngspice deck, read with a slow input ramp).
+
+Kickback
+   With an 8 um by 0.5 um input pair the kickback into 0.2 pF behind 2 kOhm was 54 mV per input. A weaker precharge PMOS and a smaller pair brought it to 18 mV to 31 mV per input, still above the 5 mV budget of the plan, but 2 mV or less differential (``benches/comparator.sp``, ``kickback_mv`` and ``kickback_diff_mv`` at the three corners). The common-mode step is absorbed by the common-mode feedback, and the transistor conversions show no code error from it.
+
 Feedback DAC
 ------------
 
@@ -50,3 +59,8 @@ Measures of expressions under ``.save``
 
 Operating point with the reset open
    The bridges hold RST low while the operating point is solved, so the integrator sat open loop at DC. The solver needed gmin stepping, pushed the resistors past their model limits, and at code 32 the transient stopped at 10 ps with "timestep too small". The conversion and fast benches now hold the reset switch gates closed with ``.ic`` during the operating point, as RST_N does from time zero.
+
+Simulation time
+---------------
+
+A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them.

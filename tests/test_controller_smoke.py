@@ -14,12 +14,15 @@ def run_smoke(folder):
     controller = ROOT / "build/rtl/adc_controller.vvp"
     if not controller.is_file() or not shutil.which("ngspice"):
         pytest.fail("the smoke test needs ngspice and build/rtl/adc_controller.vvp (run make first)")
+    # ngspice lowers the case of a path in sim_args, so the controller is linked beside the deck
+    (folder / "controller.vvp").symlink_to(controller)
     deck = folder / "smoke.sp"
-    deck.write_text((ROOT / "rtl/cosim_smoke.sp").read_text().replace("$ROOT", str(ROOT)))
+    deck.write_text((ROOT / "rtl/cosim_smoke.sp").read_text().replace("$ROOT/build/rtl/adc_controller.vvp", "./controller.vvp"))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:]
-    assert "Unable to open" not in done.stdout
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", done.stdout)}
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output[-2000:]
+    assert "Unable to open" not in output, output[-2000:]
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
 
 
 def test_two_conversions_in_cosimulation(tmp_path):
