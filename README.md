@@ -17,13 +17,24 @@ An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice by `signoff run signoff/adc.toml`. None is from an extracted layout or from the model yet.
+Every figure below is from the schematic with estimated wire loads, simulated in ngspice by `signoff run signoff/adc.toml` within `.ci/run` on a clean clone of commit 7da4ed2 (8 cores, 1,082 s of wall time for the whole `.ci/run`). None is from an extracted layout or from the model yet. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-RESULTS
-
-The run that made them and the time that it took are given under [Sign-off](#sign-off).
+| Loop gain unity-gain frequency (MHz) | at least 200 | 276 | 317 | 217 | met |
+| Loop gain phase margin (deg) | at least 55 | 58.5 | 57.4 | 61.3 | met |
+| CMFB loop phase margin (deg) | at least 45 | 85.4 | 92.7 | 71.8 | met |
+| Start-up, output common mode within 20 mV (ns) | at most 1000 | 411 | 539 | 364 | met |
+| Comparator decision at 10 mV overdrive (ns) | at most 2 | 0.56 | 0.79 | 0.47 | met |
+| Code error at codes 32, 128 and 224 (LSB) | at most 1 | 0 | | | met |
+| Power, supply and references, 40 MHz (mW) | at most 1.5 | 0.52 | | | met (controller not included) |
+| Code error, preset then repeat, 2 mismatch samples (LSB) | at most 2 | 1 | 1 | 1 | met |
+| Difference of the two codes (LSB) | 0 | 0 | 0 | 0 | met |
+| Code error at 80 MHz (LSB, stretch) | at most 2 | 0 | 0 | 0 | met |
+| Feedback delay difference, rising and falling bit (ps) | at most 50 | 3.0 | 5.4 | 20.6 | met (project row) |
+| Reset switch on-resistance (Ohm) | at most 2000 | 456 | 1110 | 306 | met (project row) |
+| Model INL and DNL, model agreement | 1, 0.5 and 1 LSB | | | | pending, model not built |
+| Controller bench, reset test, flow | 0 failures, slack at least 0 | | | | pending, not built |
 
 ## Use
 
@@ -62,4 +73,6 @@ The ideal code is min(255, floor(256 (VINP - VINN + 0.5 V) / 1 V)), with the inp
 
 ## Sign-off
 
-SIGNOFF_RUN
+`signoff run signoff/adc.toml` runs every bench at its corners and holds each figure to the specification's limits, which are kept unchanged in `signoff/adc.limits.toml`. Its verdict is `SIGNOFF OPEN` while the rows and parts listed in `signoff/pending` are not built. The planted comparator fault (`tests/faults/comparator_sizing.patch`) is caught by the comparator row.
+
+A transistor conversion takes 1.24 CPU seconds a clock cycle at tt (328 s for 264 cycles, run alone). The transistor runs of one sign-off add up to about 6,700 CPU seconds, so `.ci/run` takes about 18 minutes on 8 cores and about an hour on 2 cores. The long runs are the six repeat runs of 524 cycles, about 700 s each on a loaded 8-core machine.
