@@ -48,6 +48,9 @@ Clock threshold band
 Reset held from time zero
    The Icarus bridge sets its inputs before any process waits, so an RST_N held low from time zero makes no falling edge and the registers never reset. The controller feeds its flip-flops from ``reset_n``, a combinational copy of ``rst_n`` that evaluates once at time zero and replays the edge. Synthesis sees a wire.
 
+Path of the cosimulated controller
+   ngspice lowers the case of the path given in ``sim_args``. In a clone whose path held capitals, the smoke test's Icarus run found no file, every controller output stayed at 0 V and the test read code 0. The test now links the controller beside its deck and names it by a lower-case relative path, as ``signoff`` does for the benches.
+
 Converter benches
 -----------------
 
