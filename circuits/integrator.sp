@@ -25,26 +25,26 @@ xrinn9 RINN8 RINN9 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
 xrinn10 RINN9 SUMN VSS rppd w=1u l=35.5u $ trim, rs + rin = rdac + ron
 
 * dac resistors, ten units
-xrdacp1 DACP RDACP1 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp2 RDACP1 RDACP2 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp3 RDACP2 RDACP3 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp4 RDACP3 RDACP4 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp5 RDACP4 RDACP5 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp6 RDACP5 RDACP6 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp7 RDACP6 RDACP7 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp8 RDACP7 RDACP8 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp9 RDACP8 RDACP9 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacp10 RDACP9 SUMP VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn1 DACN RDACN1 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn2 RDACN1 RDACN2 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn3 RDACN2 RDACN3 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn4 RDACN3 RDACN4 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn5 RDACN4 RDACN5 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn6 RDACN5 RDACN6 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn7 RDACN6 RDACN7 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn8 RDACN7 RDACN8 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn9 RDACN8 RDACN9 VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
-xrdacn10 RDACN9 SUMN VSS rppd w=1u l=38.7u $ 10 kohm unit, matched to rdac
+xrdacp1 DACP RDACP1 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp2 RDACP1 RDACP2 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp3 RDACP2 RDACP3 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp4 RDACP3 RDACP4 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp5 RDACP4 RDACP5 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp6 RDACP5 RDACP6 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp7 RDACP6 RDACP7 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp8 RDACP7 RDACP8 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp9 RDACP8 RDACP9 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacp10 RDACP9 SUMP VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn1 DACN RDACN1 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn2 RDACN1 RDACN2 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn3 RDACN2 RDACN3 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn4 RDACN3 RDACN4 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn5 RDACN4 RDACN5 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn6 RDACN5 RDACN6 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn7 RDACN6 RDACN7 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn8 RDACN7 RDACN8 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn9 RDACN8 RDACN9 VSS rppd w=1u l=38.7u $ 10 kohm unit
+xrdacn10 RDACN9 SUMN VSS rppd w=1u l=38.7u $ 10 kohm unit
 
 * integrating capacitors, bottom plate on the output side
 xcintp SUMP OUTN cap_cmim w=25.8u l=25.8u $ 1 pF, t/rc of 0.25 with 100 kohm

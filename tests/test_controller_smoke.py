@@ -16,8 +16,10 @@ def run_smoke(folder):
         pytest.fail("the smoke test needs ngspice and build/rtl/adc_controller.vvp (run make first)")
     # ngspice lowers the case of a path in sim_args, so the controller is linked beside the deck
     (folder / "controller.vvp").symlink_to(controller)
+    text = (ROOT / "rtl/cosim_smoke.sp").read_text()
+    assert "$ROOT/build/rtl/adc_controller.vvp" in text, "the smoke deck no longer names the controller where the test expects"
     deck = folder / "smoke.sp"
-    deck.write_text((ROOT / "rtl/cosim_smoke.sp").read_text().replace("$ROOT/build/rtl/adc_controller.vvp", "./controller.vvp"))
+    deck.write_text(text.replace("$ROOT/build/rtl/adc_controller.vvp", "./controller.vvp"))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output[-2000:]
