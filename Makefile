@@ -3,11 +3,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUTS := build/gds/integrator.gds build/gds/comparator.gds
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tools rtl sim test pytest signoff clean
+.PHONY: all tools rtl layout sim test pytest signoff layout-rules pictures crossings montecarlo clean
 
-all: tools rtl
+all: tools rtl layout
 
 tools:
 	@for tool in ngspice iverilog vvp signoff patch; do \
@@ -21,9 +22,15 @@ build/rtl/adc_controller.vvp: rtl/adc_controller.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py | $(PYTHON)
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@
+
 $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet numpy pytest klayout psutil
 
 sim: all $(PYTHON)
 	signoff sim signoff/adc.toml conversion --corner tt --at input_code=128
@@ -35,6 +42,29 @@ signoff: all $(PYTHON)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+layout-rules: layout $(PYTHON)
+	$(PYTHON) -m measure.layout_rules $(LAYOUTS)
+
+pictures: layout $(PYTHON)
+	for cell in integrator comparator; do $(PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell-layout.png; done
+
+# short benches at the supply and temperature crossings and with the passives against the transistors
+CROSSING_BENCHES := loop gain startup comparator dac switch
+crossings: all $(PYTHON)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --at vdd=1.08 --at temp=125 --out build/crossings/hot_low_supply
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --at vdd=1.32 --at temp=-40 --out build/crossings/cold_high_supply
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
+	signoff sim benches/crossings.toml fast --corner ss_cold --at temp=125 --out build/crossings/fast_slow_hot
+
+# offset of 30 mismatch samples and 10 back-to-back conversion pairs at tt
+montecarlo: all $(PYTHON)
+	signoff sim signoff/adc.toml gain --corner tt --samples 30 --out build/montecarlo/offset
+	signoff sim signoff/adc.toml repeat --corner tt --samples 10 --out build/montecarlo/repeat
+	@for figure in ota_offset conversion_mismatch conversion_repeat; do \
+	  awk -F, -v row=$$figure '$$1 == row && $$2 ~ /sample/ { n++; s += $$3; q += $$3 * $$3; a = $$3 < 0 ? -$$3 : $$3; if (a > w) w = a } \
+	    END { if (n) printf "%s: %d samples, mean %.4g, sigma %.4g, worst %.4g\n", row, n, s / n, sqrt(q / n - (s / n) ^ 2), w; else print row ": no samples" }' \
+	    build/montecarlo/*/spec/values.csv; done
 
 clean:
 	rm -rf build

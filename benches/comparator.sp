@@ -1,7 +1,7 @@
 comparator decision time at 10 mV overdrive after a full-scale opposite decision
 
 .param tper=25n
-.param vcm=0.6
+.param vcm=0.5375
 .param rsrc=2k
 .param cnode=0.2p
 

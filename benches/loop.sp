@@ -20,7 +20,7 @@ rsp sensp vinp 1k
 rsn sensn vinn 1k
 
 * start the dc solution near the balanced state
-.nodeset v(outp)=0.6 v(outn)=0.6 v(servo)=-0.5 v(err)=-0.5
+.nodeset v(outp)=0.54 v(outn)=0.54 v(servo)=-0.5 v(err)=-0.5
 
 * reset open, held from logic levels
 vrst rst 0 0
@@ -42,9 +42,11 @@ iinjn 0 proben dc 0 ac 0
 vmetp probep outp dc 0
 vmetn proben outn dc 0
 
-* comparator load, clock held low
+* comparator load, its clock held low and then high
 vclk clk 0 0
 xcmp outp outn clk q qb vdd 0 comparator
+
+.csparam supply={vdd}
 
 .control
 set wr_singlescale
@@ -52,34 +54,41 @@ set wr_vecnames
 op
 print v(outp) v(outn) v(vinp) v(vinn)
 
-alter vinjp acmag = 0.5
-alter vinjn acmag = 0.5
-alter vinjn acphase = 180
-ac dec 40 1k 10g
-wrdata loop_dm_v.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
+let clock_level = 0
+foreach state clock_low clock_high
+  alter vclk dc = $&clock_level
+  alter vinjp acmag = 0.5
+  alter vinjn acmag = 0.5
+  alter vinjn acphase = 180
+  ac dec 40 1k 10g
+  wrdata loop_dm_v_{$state}.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
 
-alter vinjp acmag = 0
-alter vinjn acmag = 0
-alter iinjp acmag = 0.5
-alter iinjn acmag = 0.5
-alter iinjn acphase = 180
-ac dec 40 1k 10g
-wrdata loop_dm_i.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
+  alter vinjp acmag = 0
+  alter vinjn acmag = 0
+  alter iinjp acmag = 0.5
+  alter iinjn acmag = 0.5
+  alter iinjn acphase = 180
+  ac dec 40 1k 10g
+  wrdata loop_dm_i_{$state}.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
 
-alter iinjp acmag = 0
-alter iinjn acmag = 0
-alter vinjp acmag = 0.5
-alter vinjn acmag = 0.5
-alter vinjn acphase = 0
-ac dec 40 1k 10g
-wrdata loop_cm_v.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  alter vinjp acmag = 0.5
+  alter vinjn acmag = 0.5
+  alter vinjn acphase = 0
+  ac dec 40 1k 10g
+  wrdata loop_cm_v_{$state}.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
 
-alter vinjp acmag = 0
-alter vinjn acmag = 0
-alter iinjp acmag = 0.5
-alter iinjn acmag = 0.5
-alter iinjn acphase = 0
-ac dec 40 1k 10g
-wrdata loop_cm_i.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
+  alter vinjp acmag = 0
+  alter vinjn acmag = 0
+  alter iinjp acmag = 0.5
+  alter iinjn acmag = 0.5
+  alter iinjn acphase = 0
+  ac dec 40 1k 10g
+  wrdata loop_cm_i_{$state}.txt v(otap) v(otan) v(probep) v(proben) i(vinjp) i(vinjn) i(vmetp) i(vmetn)
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  let clock_level = $&supply
+end
 .endc
 .end

@@ -1,7 +1,15 @@
-* integrator start-up from a supply ramp, outputs preset to either rail
+* integrator start-up from a supply ramp, outputs held at either rail until the supply and bias are up
 
-* two copies, a with its outputs at vss, b with its outputs at vdd
-* each has its own ramped supply, references, bias and sensor, and is held in reset as at power-up
+* two copies, a held at vss and b held at vdd, each with its own ramped supply, references, bias and sensor
+* both are in reset, as at power-up, and the holding switches open at 150 ns
+.param release=150n
+.param target_share=0.375
+.csparam release_time={release}
+.csparam target_share={target_share}
+
+* holding switches
+vhold hold 0 pwl(0 1 {release} 1 {release + 1n} 0)
+.model holder sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
 * copy a
 vsupa supa 0 pwl(0 0 100n {vdd})
@@ -21,6 +29,8 @@ xdaca bita forcea vrefpa vrefna dacpa dacna vdda 0 feedback_dac
 xinta vinpa vinna dacpa dacna outpa outna outpa outna rsta rstba vrefpa vrefna ibiasa vdda 0 integrator
 vclka clka 0 0
 xcmpa outpa outna clka qa qba vdda 0 comparator
+sholdpa outpa 0 hold 0 holder
+sholdna outna 0 hold 0 holder
 
 * copy b
 vsupb supb 0 pwl(0 0 100n {vdd})
@@ -40,13 +50,21 @@ xdacb bitb forceb vrefpb vrefnb dacpb dacnb vddb 0 feedback_dac
 xintb vinpb vinnb dacpb dacnb outpb outnb outpb outnb rstb rstbb vrefpb vrefnb ibiasb vddb 0 integrator
 vclkb clkb 0 0
 xcmpb outpb outnb clkb qb qbb vddb 0 comparator
-
-.ic v(outpa)=0 v(outna)=0 v(outpb)={vdd} v(outnb)={vdd}
+sholdpb outpb vddb hold 0 holder
+sholdnb outnb vddb hold 0 holder
 
 .control
-tran 0.2n 3u uic
-let targeta = (v(vrefpa) + v(vrefna)) / 2
-let targetb = (v(vrefpb) + v(vrefnb)) / 2
+tran 0.2n 3u
+meas tran preset_a find v(outpa) at = $&release_time
+meas tran preset_b find v(outpb) at = $&release_time
+let preset_a_v = preset_a
+let preset_b_v = preset_b
+echo "preset_a_v = $&preset_a_v"
+echo "preset_b_v = $&preset_b_v"
+
+* the common-mode target lies 3/8 of the way from vrefn to vrefp
+let targeta = v(vrefna) + $&target_share * (v(vrefpa) - v(vrefna))
+let targetb = v(vrefnb) + $&target_share * (v(vrefpb) - v(vrefnb))
 let erra = abs((v(outpa) + v(outna)) / 2 - targeta)
 let errb = abs((v(outpb) + v(outnb)) / 2 - targetb)
 meas tran last_a when erra = 0.02 fall = last
@@ -54,16 +72,17 @@ meas tran last_b when errb = 0.02 fall = last
 meas tran tail_a max erra from = 2.5u to = 3u
 meas tran tail_b max errb from = 2.5u to = 3u
 
+* timed from the start of the supply ramp
 * a copy still outside the band at the end has not settled at all, which reads as the whole window
 let settle = last_a
 if last_b > last_a
   let settle = last_b
 end
 if tail_a > 0.02
-  let settle = 1
+  let settle = 3u
 end
 if tail_b > 0.02
-  let settle = 1
+  let settle = 3u
 end
 let settle_ns = settle * 1e9
 echo "settle_ns = $&settle_ns"

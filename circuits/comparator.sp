@@ -36,14 +36,4 @@ XMbn2 qbx Q VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ mirror of the Q side
 XMbp1 QB resetb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror of the Q side
 XMbp2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror of the Q side
 
-* wire loads
-XCfp fp VSS cparasitic c=2f
-XCfn fn VSS cparasitic c=2f
-XCop outp VSS cparasitic c=2f
-XCon outn VSS cparasitic c=2f
-XCt1 tail1 VSS cparasitic c=1f
-XCt2 tail2 VSS cparasitic c=1f
-XCq Q VSS cparasitic c=2f
-XCqb QB VSS cparasitic c=2f
-
 .ends comparator

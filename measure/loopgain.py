@@ -75,9 +75,13 @@ def margins(frequency, gain):
     return crossings[-1][0], min(margin for _, margin in crossings)
 
 
-def measure(folder):
+STATES = ("clock_low", "clock_high")
+
+
+def measure(folder, state):
+    """Loop figures with the comparator load held in one clock state."""
     folder = Path(folder)
-    runs = {name: read_run(folder / f"loop_{name}.txt") for name in ("dm_v", "dm_i", "cm_v", "cm_i")}
+    runs = {name: read_run(folder / f"loop_{name}_{state}.txt") for name in ("dm_v", "dm_i", "cm_v", "cm_i")}
     ugf, pm = margins(*mode_gain(runs["dm_v"], runs["dm_i"], -1))
     cm_ugf, cm_pm = margins(*mode_gain(runs["cm_v"], runs["cm_i"], +1))
     return {"ugf_mhz": ugf / 1e6, "pm_deg": pm, "cm_ugf_mhz": cm_ugf / 1e6, "cm_pm_deg": cm_pm}
@@ -86,8 +90,10 @@ def measure(folder):
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m measure.loopgain RUN_FOLDER")
-    for name, value in measure(argv[1]).items():
-        print(f"{name} = {value:.4g}")
+    figures = [measure(argv[1], state) for state in STATES]
+    for state, found in zip(STATES, figures):
+        for name, value in found.items():
+            print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

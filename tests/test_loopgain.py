@@ -42,11 +42,11 @@ def write_run(path, values, sign):
     path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
-def write_loop(folder, dm_gain, cm_gain):
+def write_loop(folder, dm_gain, cm_gain, state="clock_low"):
     for mode, gain, sign in (("dm", dm_gain, -1), ("cm", cm_gain, 1)):
         voltage, current = probe_runs(gain)
-        write_run(folder / f"loop_{mode}_v.txt", voltage, sign)
-        write_run(folder / f"loop_{mode}_i.txt", current, sign)
+        write_run(folder / f"loop_{mode}_v_{state}.txt", voltage, sign)
+        write_run(folder / f"loop_{mode}_i_{state}.txt", current, sign)
 
 
 # 45 degrees at 100 MHz: second pole at the crossing, a0 f1 = sqrt(2) f2
@@ -57,7 +57,7 @@ CM = two_pole(2 * math.sqrt(3) * 1e4, 1e3, 1e7)
 
 def test_two_pole_loops(tmp_path):
     write_loop(tmp_path, DM, CM)
-    figures = loopgain.measure(tmp_path)
+    figures = loopgain.measure(tmp_path, "clock_low")
     assert figures["ugf_mhz"] == pytest.approx(100, rel=0.005)
     assert figures["pm_deg"] == pytest.approx(45.0, abs=0.3)
     assert figures["cm_ugf_mhz"] == pytest.approx(10 * math.sqrt(3), rel=0.005)
@@ -66,7 +66,7 @@ def test_two_pole_loops(tmp_path):
 
 def test_modes_not_swapped(tmp_path):
     write_loop(tmp_path, CM, DM)
-    figures = loopgain.measure(tmp_path)
+    figures = loopgain.measure(tmp_path, "clock_low")
     assert figures["ugf_mhz"] == pytest.approx(10 * math.sqrt(3), rel=0.005)
     assert figures["cm_pm_deg"] == pytest.approx(45.0, abs=0.3)
 
@@ -115,9 +115,9 @@ def test_no_crossing_raises():
 
 def test_missing_file_raises(tmp_path):
     write_loop(tmp_path, DM, CM)
-    (tmp_path / "loop_cm_i.txt").unlink()
+    (tmp_path / "loop_cm_i_clock_low.txt").unlink()
     with pytest.raises(FileNotFoundError):
-        loopgain.measure(tmp_path)
+        loopgain.measure(tmp_path, "clock_low")
 
 
 @pytest.mark.parametrize("text", [
@@ -129,6 +129,21 @@ def test_missing_file_raises(tmp_path):
 ])
 def test_garbled_file_raises(tmp_path, text):
     write_loop(tmp_path, DM, CM)
-    (tmp_path / "loop_dm_v.txt").write_text(text)
+    (tmp_path / "loop_dm_v_clock_low.txt").write_text(text)
     with pytest.raises(ValueError):
-        loopgain.measure(tmp_path)
+        loopgain.measure(tmp_path, "clock_low")
+
+
+def test_both_clock_states_printed(tmp_path, capsys):
+    write_loop(tmp_path, DM, CM, "clock_low")
+    write_loop(tmp_path, CM, DM, "clock_high")
+    loopgain.main(["loopgain", str(tmp_path)])
+    lines = capsys.readouterr().out.split("\n")
+    ugf = [float(line.split("=")[1]) for line in lines if line.startswith("ugf_mhz")]
+    assert ugf == pytest.approx([100, 10 * math.sqrt(3)], rel=0.005)
+
+
+def test_missing_clock_state_raises(tmp_path):
+    write_loop(tmp_path, DM, CM, "clock_high")
+    with pytest.raises(FileNotFoundError):
+        loopgain.main(["loopgain", str(tmp_path)])

@@ -1,0 +1,59 @@
+* ota dc gain inside the integrator, at forced differential output levels
+
+* supply, references, bias
+vdd vdd 0 {vdd}
+vrefp vrefp 0 0.85
+vrefn vrefn 0 0.35
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* sensor, 1 kohm source, moved by a servo until the outputs sit at the level under test
+* the servo's 1e9 s time constant leaves the 1 khz response untouched
+.param output_diff=0
+vcm vcm 0 0.6
+vlevel level 0 {output_diff}
+bservo err 0 v = 0.8*tanh(1e3*(v(level)-v(outp)+v(outn)))
+rservo err servo 1g
+cservo servo 0 1
+esensp sensp vcm servo 0 0.5
+esensn sensn vcm servo 0 -0.5
+vtest test 0 dc 0 ac 1
+esensp_ac vinp_src sensp test 0 0.5
+esensn_ac vinn_src sensn test 0 -0.5
+rsp vinp_src vinp 1k
+rsn vinn_src vinn 1k
+.nodeset v(outp)={0.55 + output_diff / 2} v(outn)={0.55 - output_diff / 2} v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(servo)=-0.5 v(err)=-0.5
+
+* reset open, dac held at a zero
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+rbit bit 0 10k
+rforce force 0 10k
+xdac bit force vrefp vrefn dacp dacn vdd 0 feedback_dac
+
+xdut vinp vinn dacp dacn outp outn outp outn rst rstb vrefp vrefn ibias vdd 0 integrator
+
+* comparator load, clock held low
+vclk clk 0 0
+xcmp outp outn clk q qb vdd 0 comparator
+
+.control
+set wr_singlescale
+foreach level -0.3 0 0.3
+  alterparam output_diff = $level
+  reset
+  op
+  let vod = v(outp) - v(outn)
+  echo "output_diff_v = $&vod"
+  if $level = 0
+    let offset_mv = (v(xdut.sump) - v(xdut.sumn)) * 1e3
+    echo "offset_mv = $&offset_mv"
+  end
+  ac lin 1 1k 1k
+  let gain = db((v(outp) - v(outn)) / (v(xdut.sump) - v(xdut.sumn)))
+  let gain_db = real(gain)
+  echo "gain_db = $&gain_db"
+  destroy all
+end
+.endc
+.end
