@@ -59,9 +59,4 @@ xmrpn SUMN RSTB OUTP SUMN sg13_lv_pmos w=12u l=0.13u ng=1 $ no body effect, 1.1 
 * amplifier, common-mode sense on the load side
 xota SUMP SUMN OTAP OTAN OUTP OUTN VREFP VREFN IBIAS VDD VSS ota
 
-* wire loads
-xcwsp SUMP VSS cparasitic c=15f
-xcwsn SUMN VSS cparasitic c=15f
-xcwop OUTP VSS cparasitic c=25f
-xcwon OUTN VSS cparasitic c=25f
 .ends integrator

@@ -27,11 +27,11 @@ xrnc NCR VSS VSS rppd w=1u l=70u $ 18 kohm, sink vds about 200 mV
 * input pair and tail
 xm1 FOLDN INP TAIL VSS sg13_lv_nmos w=96u l=1u ng=16 $ l of 1 um for vth at 0.6 V, area for 0.56 mV sigma
 xm2 FOLDP INN TAIL VSS sg13_lv_nmos w=96u l=1u ng=16 $ l of 1 um for vth at 0.6 V, area for 0.56 mV sigma
-xm0 TAIL IBIAS VSS VSS sg13_lv_nmos w=496u l=2u ng=124 $ 310 uA, gm for 200 MHz hot at 1.08 V
+xm0 TAIL IBIAS VSS VSS sg13_lv_nmos w=512u l=2u ng=128 $ 320 uA, gm for 200 MHz hot at 1.08 V
 
 * folded branches, sink current split between bias and common-mode control
-xm3 FOLDN PB VDD VDD sg13_lv_pmos w=276u l=0.6u ng=23 $ 230 uA, wide for low vdsat at 1.08 V
-xm4 FOLDP PB VDD VDD sg13_lv_pmos w=276u l=0.6u ng=23 $ 230 uA, wide for low vdsat at 1.08 V
+xm3 FOLDN PB VDD VDD sg13_lv_pmos w=294u l=0.6u ng=23 $ 245 uA, wide for low vdsat at 1.08 V
+xm4 FOLDP PB VDD VDD sg13_lv_pmos w=294u l=0.6u ng=23 $ 245 uA, wide for low vdsat at 1.08 V
 xm5 OUTN PCB FOLDN VDD sg13_lv_pmos w=50u l=0.3u ng=10 $ 75 uA, gm sets the folding pole
 xm6 OUTP PCB FOLDP VDD sg13_lv_pmos w=50u l=0.3u ng=10 $ 75 uA, gm sets the folding pole
 xm7 OUTN NCB SINKN VSS sg13_lv_nmos w=80u l=1u ng=10 $ long l for output resistance, wide for vdsat
@@ -73,9 +73,4 @@ xmny CMY CMX VSS VSS sg13_lv_nmos w=12u l=2u ng=3 $ mirror load, long l
 xcc1 OUTP CMY cap_cmim w=4u l=4u $ 24 fF, sets the cm loop bandwidth
 xcc2 OUTN CMY cap_cmim w=4u l=4u $ 24 fF, sets the cm loop bandwidth
 
-* wire loads
-xcw1 FOLDN VSS cparasitic c=5f
-xcw2 FOLDP VSS cparasitic c=5f
-xcw3 TAIL VSS cparasitic c=5f
-xcw4 CMY VSS cparasitic c=2f
 .ends ota
