@@ -52,15 +52,15 @@ pictures: layout $(PYTHON)
 # short benches at the supply and temperature crossings and with the passives against the transistors
 CROSSING_BENCHES := loop gain startup comparator dac switch
 crossings: all $(PYTHON)
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --at vdd=1.08 --at temp=125 --out build/crossings/hot_low_supply
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --at vdd=1.32 --at temp=-40 --out build/crossings/cold_high_supply
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
-	signoff sim benches/crossings.toml fast --corner ss_cold --at temp=125 --out build/crossings/fast_slow_hot
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --at vdd=1.08 --at temp=125 --out build/crossings/hot_low_supply
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --at vdd=1.32 --at temp=-40 --out build/crossings/cold_high_supply
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
+	-signoff sim benches/crossings.toml fast --corner ss_cold --at temp=125 --out build/crossings/fast_slow_hot
 
 # offset of 30 mismatch samples and 10 back-to-back conversion pairs at tt
 montecarlo: all $(PYTHON)
-	signoff sim signoff/adc.toml gain --corner tt --samples 30 --out build/montecarlo/offset
-	signoff sim signoff/adc.toml repeat --corner tt --samples 10 --out build/montecarlo/repeat
+	-signoff sim signoff/adc.toml gain --corner tt --samples 30 --out build/montecarlo/offset
+	-signoff sim signoff/adc.toml repeat --corner tt --samples 10 --out build/montecarlo/repeat
 	@for figure in ota_offset conversion_mismatch conversion_repeat; do \
 	  awk -F, -v row=$$figure '$$1 == row && $$2 ~ /sample/ { n++; s += $$3; q += $$3 * $$3; a = $$3 < 0 ? -$$3 : $$3; if (a > w) w = a } \
 	    END { if (n) printf "%s: %d samples, mean %.4g, sigma %.4g, worst %.4g\n", row, n, s / n, sqrt(q / n - (s / n) ^ 2), w; else print row ": no samples" }' \

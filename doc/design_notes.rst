@@ -24,6 +24,26 @@ Gain measured with large resistors
 Loop bench operating point
    The DAC held in one state puts 2.5 uA on each summing node, which no DC state of the integrator balances with the sensor at 0.6 V. The loop bench moves the sensor voltages with a servo whose time constant is 1e9 s, so the operating point is a full-scale input and the AC response is untouched.
 
+Folded-cascode headroom at 1.08 V
+   At ff, 1.08 V and 125 C the PMOS folding sources (xm3, xm4) sat 25 mV inside triode at balance and the OTA gain was 46.9 dB at balance and 37.4 dB at +0.34 V differential. The PSP saturation voltages of the four stacked devices are 165 mV to 210 mV there, so a 0.6 V output common mode left the PMOS side 0.33 V for two devices at the top of a 0.30 V differential swing. Three changes were made. The output common-mode target was moved to 0.5375 V, three eighths of the way from VREFN to VREFP, by a 160 kOhm rppd divider between the references. The cascode gate replicas (xmpc, xmnc) now run at the cascodes' own current density, so each source's drain voltage is set by one resistor drop (about 190 mV and 200 mV). The folding sources, cascodes and sinks were widened for lower saturation voltages. The gain at 0 and +-0.30 V is now 52.7 dB or more at the three corners, but 47.5 dB at ss, 1.08 V, 125 C on the extracted integrator (``signoff sim signoff/adc.toml gain``), against the plan's 50 dB. Every folded-cascode device keeps between 10 mV and 35 mV of drain voltage above its saturation voltage at the swing ends there, not the 50 mV aimed at.
+
+   Three recorded attempts at the 50 dB crossing row, each with the loop rows beside it (schematic, plain ``signoff sim`` runs of build copies): the common-mode move and current-density replicas alone gave 51.0 dB but a phase margin of 54.0 deg at ff, 1.32 V, -40 C. A cascode branch of 60 uA to 75 uA with narrower PMOS cascodes gave 58 deg but 49.2 dB to 49.7 dB. Longer folding sources (0.6 um to 0.7 um) gave 49.8 dB to 50.5 dB with 56.0 deg to 53.9 deg. Every gain step costs phase margin at the cold high-supply crossing, because the PMOS side's output resistance is set by the folding sources and the input pair, whose drain capacitance also sets the folding pole. The row stays on ``signoff/pending``.
+
+Unity gain hot at the low supply
+   The loop's unity gain was 194 MHz at ss, 1.08 V, 125 C. Hot devices lose transconductance and the summing nodes carry about 0.9 pF of input-pair gate, which the offset budget fixes. The tail was raised from 250 uA to 320 uA. The unity gain then rose cold as much as hot (the ratio stays near 1.7 from -40 C to 125 C, since the pair runs near weak inversion), so the cold phase margin fell to 54 deg. The cascode branch was raised from 47 uA to 75 uA, which moves the folding pole up, and gives 56 deg at the cold crossings on the extracted integrator. The unity gain hot at 1.08 V is 203 MHz extracted, with the comparator held in its clock-high state, which loads the loop more than the reset state.
+
+Source-degenerated tail
+   A tail with a 45 Ohm source resistor (a Widlar mirror) was tried to make the tail current rise with temperature and flatten the unity gain. The fixed folding current then left the common-mode feedback without range at 125 C and the outputs fell to 0.35 V. It was dropped.
+
+Zero resistor in series with Cint
+   A 150 Ohm to 300 Ohm rppd in series with each integrating capacitor lowered the phase margin by 2 deg to 5 deg in the loop bench instead of raising it, and was dropped.
+
+Slow bias start-up
+   With the start-up bench holding its outputs at a rail until the bias was up, the output common mode took 0.93 us at ss_cold to settle. The 500 kOhm bleed that starts the PMOS reference delivered about 2 uA into 3.5 pF of mirror gates, and the NMOS cascode bias waited for it. An inverter on NCB now drives a small NMOS (xmsk) that pulls PB down until NCB is up, and the settling time is 0.30 us to 0.33 us at the three corners. A 125 kOhm bleed alone was also fast, but it moved the reference enough to put xm3 into triode at 125 C.
+
+Floating dummies in the first extraction
+   The input pair's dummy transistors were drawn with gate, drain and source tied to each other but to no supply. The extracted netlist held a floating net, the operating point failed at ss_cold and at -40 C with 1.32 V, and the gain bench settled into a latched state. The dummies' diffusion strips now reach the VSS track as well as their own gate strap.
+
 Comparator
 ----------
 
@@ -38,6 +58,30 @@ Feedback DAC
 
 Switch on-resistance
    The first cut (12 um PMOS and 4 um NMOS switches) gave 418 Ohm on the VREFP path and 861 Ohm on the VREFN path at ss_cold, against 200 Ohm. The switches were widened to 28 um and 18 um, which gives 177 Ohm and 192 Ohm at ss_cold and 147 Ohm at tt (plain ngspice operating points of ``circuits/feedback_dac.sp`` with 10 uA forced through each output).
+
+Layout
+------
+
+Comparator rail vias and small pads
+   Single Metal1 to Metal3 vias along the rails left lone Metal2 pads under the minimum area (M2.d) and crowded the stub vias (M2.b, V2.a, V2.b). Rail vias now keep 0.8 um from every stub and carry a 0.4 um by 0.6 um Metal2 patch. Tracks are 0.3 um wide at a 0.55 um pitch and at least 1 um long (M3.b, M3.d).
+
+Comparator implant and wide-line spacing
+   Each PMOS PCell draws its own pSD, so 0.6 um device gaps left 0.24 um of pSD space (pSD.b). One pSD rectangle now covers the PMOS row. The lowest Metal3 track sat 0.15 um from the wide VSS rail (M3.e), and the rail was moved down.
+
+Comparator latch-node wiring
+   The first cut decided in 0.92 ns at tt and 1.40 ns at ss_cold, against 0.52 ns and 0.72 ns on the schematic, because outp and outn carried about 10 fF each, 3.1 fF of it between them. The NMOS drain tracks were moved under the short devices and the middle tracks reordered, which gives 7.29 fF on both latch nodes and 0.72 ns and 1.03 ns (``signoff run signoff/comparator.toml``). An earlier order left outp at 7.1 fF and outn at 8.6 fF, which adds latch offset.
+
+Integrator grid and implants
+   Placements and some resistor segment lengths were off the 5 nm grid. Every coordinate is snapped and segment counts are chosen so that lengths land on it. At a 1.6 um resistor pitch the pSD, EXTBlock and SalBlock gaps were 0.24 um. A 1.36 um pitch lets them merge, and the trims stand 0.5 um from their neighbours (Sal.d).
+
+Integrator guard ring and ties
+   Abutting ptap1 cells put contacts too close (Cnt.b, CntB). The ring's side strips stop short and the ring is closed with plain diffusion and Metal1. Tie vias are 2 by 2, because smaller stacks break M2.d.
+
+Integrator nets and area
+   The CMFB capacitors were first tied to OUTP and OUTN of the integrator, while the schematic ties them to the OTA drains (OTAP, OTAN). The first cut also covered 21,600 um2 to 22,200 um2 after the OTA was rebiased, over the 20,000 um2 budget. Row pairs now share gate tracks, the divider units sit beside the resistor array and the tallest single fingers are split in two, which gives 19,746 um2.
+
+Sizing fault missed the drawn comparator
+   The planted comparator sizing slip patched only the schematic, and once the converter simulated the extracted comparator the slip no longer reached any figure. The patch now changes the latch tail in both the schematic and the layout script, so LVS still matches and the decision time at ss_cold (2.05 ns) shows it.
 
 Controller in cosimulation
 --------------------------
@@ -62,6 +106,12 @@ Measures of expressions under ``.save``
 
 Operating point with the reset open
    The bridges hold RST low while the operating point is solved, so the integrator sat open loop at DC. The solver needed gmin stepping, pushed the resistors past their model limits, and at code 32 the transient stopped at 10 ps with "timestep too small". The conversion and fast benches now hold the reset switch gates closed with ``.ic`` during the operating point, as RST_N does from time zero.
+
+Gain bench operating points
+   The gain bench holds the outputs at each level with a servo on the sensor voltages. With a servo gain of 1e4 and outputs started at 0.6 V, the operating point at ss_cold and -0.30 V settled in a state where the CMFB had lost the outputs, and the bench read -50 dB. The servo gain is now 1e3 (the level is held within 1 mV, and the bench prints the level reached), and every node that the solution depends on has a nodeset at the level under test.
+
+Start-up presets collapsed
+   The start-up bench preset one copy's outputs to VDD with ``uic`` while its supply was still 0 V, so the preset collapsed within picoseconds and only the start from the lower rail was timed. Each copy's outputs are now held at their rail by bench switches until 150 ns, after the 100 ns supply ramp, the held level is printed (``preset_a_v``, ``preset_b_v``), and the settling time is taken from the start of the ramp.
 
 Simulation time
 ---------------

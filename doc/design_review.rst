@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. Each finding is listed below with the test or run that covers it. "Not yet built" means that the covering part does not exist and that the item stands in ``signoff/pending``.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. Each finding is listed below with the test or run that covers it. "Not yet built" means that the covering part does not exist and that the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - low
      - A chain of kit delay cells slows by 1.57 from tt to ss at 1.08 V and 125 C, which pushes the loop delay to 0.22 T and BIT close to its sampling edge at 80 MHz.
      - The controller runs on CLKD and samples BIT on its falling edge. The single RC delay stage must exceed the comparator decision and SR latch by 1 ns at every corner and crossing.
-     - Crossing runs of the comparator and fast benches at ss, 1.08 V and 125 C are not yet run.
+     - Crossing runs of the comparator and fast benches at ss, 1.08 V and 125 C (``make crossings``), recorded in the design notes.
    * - R6
      - low
      - Under d_cosim the controller draws no current, so the power figure leaves it out.
@@ -62,3 +62,28 @@ The architecture was reviewed before design work by reviewers who had only the s
      - With RST high during the operating point, an ``.ic`` on the integrator outputs leaves only a few percent of the preset on Cint, while ``preset_v`` read at the outputs still reports the full value.
      - The repeat bench holds the reset switch gates open at time zero with ``.ic``, sets both plates of each Cint, and reports ``preset_v`` as the differential voltage across the capacitors when the reset switches close.
      - ``conversion_mismatch`` and ``conversion_repeat``, with ``preset_v``.
+   * - V1
+     - high
+     - Loop unity gain 193.8 MHz at ss, 1.08 V, 125 C and 196.2 MHz at ff, 1.08 V, 125 C, with the comparator held in its lighter state. Phase margin 56.7 deg to 56.8 deg at 1.32 V and -40 C.
+     - Tail raised to 320 uA and the cascode branch to 75 uA, which moves the folding pole up with the unity gain. The loop bench measures both comparator clock states and every figure of both is judged.
+     - Project rows ``loop_unity_gain_hot_low_supply`` (203 MHz extracted), ``loop_phase_margin_cold_high_supply`` (56.1 deg extracted) and ``cmfb_phase_margin_crossings``.
+   * - V2
+     - medium
+     - The PMOS folding sources ran 25 mV inside triode at ff, 1.08 V, 125 C, and the OTA gain fell to 37.4 dB at +0.34 V differential.
+     - Output common mode at 0.5375 V (C1), cascode gate replicas at the cascodes' current density, wider folding and cascode devices.
+     - Project rows ``ota_gain`` (met, 52.7 dB extracted) and ``ota_gain_hot_low_supply``, which is missed at 47.5 dB and stands in ``signoff/pending`` with three recorded attempts.
+   * - V3
+     - medium
+     - The start-up bench preset its upper copy while the supply was at 0 V, so only the start from the lower rail was timed.
+     - Bench switches hold each copy at its rail until 150 ns and the held levels are printed. The slow bias start-up that this showed (0.93 us at ss_cold) was mended with a start-up kick.
+     - ``startup`` (0.29 us to 0.33 us extracted).
+   * - V4
+     - medium
+     - The crossings had not been run, and V1 was found there.
+     - ``make crossings`` runs every short bench at ss and ff at 1.08 V and 125 C, at 1.32 V and -40 C, and with the passives opposite to the transistors.
+     - Design notes, Crossings. Each miss there is a project row.
+   * - C1
+     - medium
+     - Moving the output common mode away from the 0.6 V of the plan puts a fixed 62 mV across each integrating capacitor and moves the comparator's input common mode.
+     - The summing nodes stay at 0.6 V, set by the resistors. The comparator benches now drive it at 0.5375 V, and the reset switch is measured at the new level.
+     - ``comparator_decision``, ``reset_switch_resistance``, the conversion rows.
