@@ -9,8 +9,8 @@ incremental adc, two conversions back to back, the first from a preset integrato
 .param clock_delay=1n
 .param reset_release=2n
 
-* preset near the positive limit, with the reset switches open while the operating point is solved
-.ic v(outp)=0.8 v(outn)=0.4 v(xmodulator.xintegrator.sump)=0.6 v(xmodulator.xintegrator.sumn)=0.6
+* preset near the positive limit about the 0.5375 V output common mode, with the reset switches open while the operating point is solved
+.ic v(outp)=0.7375 v(outn)=0.3375 v(xmodulator.xintegrator.sump)=0.6 v(xmodulator.xintegrator.sumn)=0.6
 .ic v(xmodulator.rst_gate)=0 v(xmodulator.rstb_gate)={vdd}
 
 .save v(outp) v(outn) v(xmodulator.xintegrator.sump) v(xmodulator.xintegrator.sumn) v(xmodulator.rst_gate)

@@ -59,6 +59,78 @@ Feedback DAC
 Switch on-resistance
    The first cut (12 um PMOS and 4 um NMOS switches) gave 418 Ohm on the VREFP path and 861 Ohm on the VREFN path at ss_cold, against 200 Ohm. The switches were widened to 28 um and 18 um, which gives 177 Ohm and 192 Ohm at ss_cold and 147 Ohm at tt (plain ngspice operating points of ``circuits/feedback_dac.sp`` with 10 uA forced through each output).
 
+Crossings
+---------
+
+The short benches ran once at the crossings that the locked corners miss, on the extracted integrator and comparator (``make crossings``, which calls ``signoff sim benches/crossings.toml ... --out build/crossings/...``). The low-passives corner is ss at 1.08 V and -40 C with bcs resistors and capacitors, and the high-passives corner is ff at 1.32 V and 125 C with wcs. The worst figure of the two comparator clock states is given for the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - CMFB margin (deg)
+     - OTA gain (dB)
+     - Decision (ns)
+     - Reset switch (Ohm)
+     - Start-up (ns)
+   * - ss, 1.08 V, 125 C
+     - 204.9
+     - 60.4
+     - 67.2
+     - 47.5
+     - 1.16
+     - 961
+     - 326
+   * - ff, 1.08 V, 125 C
+     - 203.0
+     - 62.1
+     - 55.4
+     - 47.8
+     - 0.77
+     - 460
+     - 293
+   * - ss, 1.32 V, -40 C
+     - 338.0
+     - 56.1
+     - 79.6
+     - 56.8
+     - 0.77
+     - 551
+     - 328
+   * - ff, 1.32 V, -40 C
+     - 337.5
+     - 56.3
+     - 71.9
+     - 57.7
+     - 0.52
+     - 328
+     - 282
+   * - ss, low passives
+     - 306.5
+     - 57.9
+     - 68.4
+     - 52.6
+     - not read
+     - 1,318
+     - not finished
+   * - ff, high passives
+     - 227.6
+     - 59.6
+     - 71.1
+     - 53.2
+     - not read
+     - 380
+     - 350
+
+The DAC edge difference stays within 20.4 ps at the first four crossings. Two misses were found and are kept as rows of ``signoff/integrator.toml``: the OTA gain hot at 1.08 V (see Folded-cascode headroom at 1.08 V) and the unity gain with low passives, ss transistors, 1.08 V and 125 C, which is 189.7 MHz, because the low Cint lowers the feedback factor against the input-pair capacitance. That second case was found last and has not been mended. The comparator and DAC benches at the two passive corners and the start-up at the low one were stopped before they printed, and the 80 MHz conversion at ss, 1.08 V and 125 C (R5) was stopped unfinished, so neither is recorded.
+
+Mismatch
+--------
+
+``make montecarlo`` runs 30 fixed-seed samples of the OTA offset (``gain`` bench, tt) and 10 of the repeat bench at tt. The offset run gave a mean of -0.003 mV, a sigma of 0.727 mV (as signoff prints it, 0.715 mV over the population) and a worst sample of 1.34 mV (``build/montecarlo/offset``), on the integrator schematic without wire loads and the extracted comparator. The sigma is 4 % over the 0.7 mV budget of the plan, so the converter offset budget (twice the OTA offset) is about 1.1 LSB at 3 sigma. The repeat run was started and stopped before it finished, and its figures are not recorded.
+
 Layout
 ------
 
@@ -113,7 +185,14 @@ Gain bench operating points
 Start-up presets collapsed
    The start-up bench preset one copy's outputs to VDD with ``uic`` while its supply was still 0 V, so the preset collapsed within picoseconds and only the start from the lower rail was timed. Each copy's outputs are now held at their rail by bench switches until 150 ns, after the 100 ns supply ramp, the held level is printed (``preset_a_v``, ``preset_b_v``), and the settling time is taken from the start of the ramp.
 
+Preset at the old common mode
+   After the output common mode moved to 0.5375 V, the repeat bench still preset the outputs at 0.8 V and 0.4 V, a common mode of 0.6 V that the integrator no longer holds in operation. The first reset then carried a 62 mV common-mode step as well as the differential preset, the two conversions of one run left the reset with different residues (-0.71 mV and -2.06 mV at ss_cold) and the codes of tt and ss_cold sample 1 differed by one (``conversion_repeat`` in ``.ci/run`` on commit b524c1d). The preset is now 0.7375 V and 0.3375 V, the same 0.4 V differential about the operating common mode. Both residues then agree within 0.04 mV and both codes are equal at every corner (``signoff sim signoff/adc.toml repeat --corner tt,ss_cold,ff_hot``).
+
 Simulation time
 ---------------
+
+Extracted conversions
+   With the extracted integrator in the converter, one tt conversion was still running after 26 CPU minutes, against 328 CPU seconds on the schematic. Magic writes every finger of the layout as its own device, so the integrator has 363 MOS instances against 44 in the schematic, and PSP evaluations dominate the transient. Merging the parallel fingers back into one instance each gave the same operating point, but a 23-finger PMOS had 133 fF of drain capacitance merged against 161 fF finger by finger, so the merged netlist was not used. The converter benches therefore still simulate the integrator schematic, and its rows on the extracted layout are judged in ``signoff/integrator.toml``.
+
 
 A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them.

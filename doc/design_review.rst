@@ -66,12 +66,12 @@ The architecture was reviewed before design work by reviewers who had only the s
      - high
      - Loop unity gain 193.8 MHz at ss, 1.08 V, 125 C and 196.2 MHz at ff, 1.08 V, 125 C, with the comparator held in its lighter state. Phase margin 56.7 deg to 56.8 deg at 1.32 V and -40 C.
      - Tail raised to 320 uA and the cascode branch to 75 uA, which moves the folding pole up with the unity gain. The loop bench measures both comparator clock states and every figure of both is judged.
-     - Project rows ``loop_unity_gain_hot_low_supply`` (203 MHz extracted), ``loop_phase_margin_cold_high_supply`` (56.1 deg extracted) and ``cmfb_phase_margin_crossings``.
+     - Rows of ``signoff/integrator.toml`` on the extracted integrator: ``loop_unity_gain_hot_low_supply`` (203 MHz), ``loop_phase_margin_cold_high_supply`` (56.1 deg) and ``cmfb_phase_margin_crossings``. The crossing with low passives, ss transistors, 1.08 V and 125 C gives 189.7 MHz and stands in ``signoff/pending`` (``loop_unity_gain_passives_low_hot``).
    * - V2
      - medium
      - The PMOS folding sources ran 25 mV inside triode at ff, 1.08 V, 125 C, and the OTA gain fell to 37.4 dB at +0.34 V differential.
      - Output common mode at 0.5375 V (C1), cascode gate replicas at the cascodes' current density, wider folding and cascode devices.
-     - Project rows ``ota_gain`` (met, 52.7 dB extracted) and ``ota_gain_hot_low_supply``, which is missed at 47.5 dB and stands in ``signoff/pending`` with three recorded attempts.
+     - Rows ``ota_gain`` (met, 52.7 dB extracted) and ``ota_gain_hot_low_supply`` of ``signoff/integrator.toml``, which is missed at 47.5 dB and stands in ``signoff/pending`` with three recorded attempts.
    * - V3
      - medium
      - The start-up bench preset its upper copy while the supply was at 0 V, so only the start from the lower rail was timed.
@@ -81,9 +81,9 @@ The architecture was reviewed before design work by reviewers who had only the s
      - medium
      - The crossings had not been run, and V1 was found there.
      - ``make crossings`` runs every short bench at ss and ff at 1.08 V and 125 C, at 1.32 V and -40 C, and with the passives opposite to the transistors.
-     - Design notes, Crossings. Each miss there is a project row.
+     - Design notes, Crossings. Each miss there is a row of ``signoff/integrator.toml``. The 80 MHz conversion at ss, 1.08 V and 125 C was stopped unfinished.
    * - C1
      - medium
      - Moving the output common mode away from the 0.6 V of the plan puts a fixed 62 mV across each integrating capacitor and moves the comparator's input common mode.
-     - The summing nodes stay at 0.6 V, set by the resistors. The comparator benches now drive it at 0.5375 V, and the reset switch is measured at the new level.
+     - The summing nodes stay at 0.6 V, set by the resistors. The comparator benches now drive it at 0.5375 V, the reset switch is measured at the new level, and the repeat bench presets its outputs about 0.5375 V, since a preset at 0.6 V gave the two conversions different reset residues.
      - ``comparator_decision``, ``reset_switch_resistance``, the conversion rows.
