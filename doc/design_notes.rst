@@ -32,6 +32,30 @@ Folded-cascode headroom at 1.08 V
 Unity gain hot at the low supply
    The loop's unity gain was 194 MHz at ss, 1.08 V, 125 C. Hot devices lose transconductance and the summing nodes carry about 0.9 pF of input-pair gate, which the offset budget fixes. The tail was raised from 250 uA to 320 uA. The unity gain then rose cold as much as hot (the ratio stays near 1.7 from -40 C to 125 C, since the pair runs near weak inversion), so the cold phase margin fell to 54 deg. The cascode branch was raised from 47 uA to 75 uA, which moves the folding pole up, and gives 56 deg at the cold crossings on the extracted integrator. The unity gain hot at 1.08 V is 203 MHz extracted, with the comparator held in its clock-high state, which loads the loop more than the reset state.
 
+Unity gain with low passives, hot at the low supply
+   The crossing runs found 189.7 MHz on the extracted integrator at ss with low passives, 1.08 V and 125 C (``signoff sim signoff/integrator.toml loop --corner ss_passives_low --at temp=125 --at vdd=1.08``), against 200 MHz. The same run on the schematic (``--schematic``) gives 225.2 MHz: extraction adds about 45 fF to each summing node and about 65 fF to each output, and the low Cint lowers the feedback factor against the input-pair gate. Three recorded attempts shortened the input pair, which lowers its gate capacitance, and each was judged on the extracted integrator with the same command and with ``--corner ss_cold,ff_hot --at temp=-40 --at vdd=1.32`` for the phase margin:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - input pair l
+        - ugf, low passives, 1.08 V, 125 C
+        - phase margin, ss, 1.32 V, -40 C
+      * - 1 um (kept)
+        - 189.7 MHz
+        - 56.05 deg
+      * - 0.7 um
+        - 253.8 MHz
+        - 52.03 deg
+      * - 0.85 um
+        - 218.3 MHz
+        - 54.12 deg
+      * - 0.9 um
+        - 208.1 MHz
+        - 54.78 deg
+
+   The unity gain spreads by 1.8 times from hot at 1.08 V to cold at 1.32 V, and the phase margin is set by the folding pole, whose node carries about 90 fF of wiring on each side. Every length that lifts the hot unity gain above 200 MHz drops the cold margin below the 55 deg row, and the window between them (about 0.92 um to 0.945 um by interpolation) leaves about 1 % on each row. The 1 um pair was kept and the row stays in signoff/pending with 189.7 MHz. What is left to try is a shorter folding-node wire and more current in the cascode branch, which raises the folding pole.
+
 Source-degenerated tail
    A tail with a 45 Ohm source resistor (a Widlar mirror) was tried to make the tail current rise with temperature and flatten the unity gain. The fixed folding current then left the common-mode feedback without range at 125 C and the outputs fell to 0.35 V. It was dropped.
 
@@ -124,7 +148,7 @@ The short benches ran once at the crossings that the locked corners miss, on the
      - 380
      - 350
 
-The DAC edge difference stays within 20.4 ps at the first four crossings. Two misses were found and are kept as rows of ``signoff/integrator.toml``: the OTA gain hot at 1.08 V (see Folded-cascode headroom at 1.08 V) and the unity gain with low passives, ss transistors, 1.08 V and 125 C, which is 189.7 MHz, because the low Cint lowers the feedback factor against the input-pair capacitance. That second case was found last and has not been mended. The comparator and DAC benches at the two passive corners and the start-up at the low one were stopped before they printed, and the 80 MHz conversion at ss, 1.08 V and 125 C (R5) was stopped unfinished, so neither is recorded.
+The DAC edge difference stays within 20.4 ps at the first four crossings. Two misses were found and are kept as rows of ``signoff/integrator.toml``: the OTA gain hot at 1.08 V (see Folded-cascode headroom at 1.08 V) and the unity gain with low passives, ss transistors, 1.08 V and 125 C, which is 189.7 MHz, because the low Cint lowers the feedback factor against the input-pair capacitance. That second case stays missed after three recorded attempts (see Unity gain with low passives, hot at the low supply). The comparator and DAC benches at the two passive corners and the start-up at the low one were stopped before they printed, and the 80 MHz conversion at ss, 1.08 V and 125 C (R5) was stopped unfinished, so neither is recorded.
 
 Mismatch
 --------
@@ -195,4 +219,4 @@ Extracted conversions
    With the extracted integrator in the converter, one tt conversion was still running after 26 CPU minutes, against 328 CPU seconds on the schematic. Magic writes every finger of the layout as its own device, so the integrator has 363 MOS instances against 44 in the schematic, and PSP evaluations dominate the transient. Merging the parallel fingers back into one instance each gave the same operating point, but a 23-finger PMOS had 133 fF of drain capacitance merged against 161 fF finger by finger, so the merged netlist was not used. The converter benches therefore still simulate the integrator schematic, and its rows on the extracted layout are judged in ``signoff/integrator.toml``.
 
 
-A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them.
+A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them. The whole ``.ci/run`` on a clean clone of commit 774b7c4 took 1,536 s on 8 cores, of which the converter's spec group took 1,054 s and the integrator's 424 s.

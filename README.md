@@ -26,9 +26,9 @@ The table gives the worst figure of each row over the corners named, with its vi
 | CMFB loop phase margin (deg) | at least 45 | 57.4 ff_hot | 72.2 | 78.4 | 58.8 | 31 % | met |
 | Loop unity gain, ss and ff at 1.08 V and 125 C (MHz, project row) | at least 200 | 234.9 ff | 203.0 at ff | | | 1.5 % | met |
 | Loop phase margin, ss and ff at 1.32 V and -40 C (deg, project row) | at least 55 | 54.4 ss | 56.1 at ss | | | 2 % | met extracted |
-| Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row) | at least 200 | | 189.7 | | | -5 % | missed, pending |
+| Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row) | at least 200 | 225.2 | 189.7 at ss, low passives | | | -5 % | missed after three attempts, pending |
 | OTA gain at 0 and ±0.30 V (dB, project row) | at least 50 | 52.7 ff_hot | 54.4 | 52.7 | 52.7 | 5 % | met |
-| OTA gain, ss and ff at 1.08 V and 125 C (dB, project row) | at least 50 | 48.6 ff | 47.5 at ss | | | -5 % | missed, pending |
+| OTA gain, ss and ff at 1.08 V and 125 C (dB, project row) | at least 50 | 48.6 ff | 47.5 at ss | | | -5 % | missed after three attempts, pending |
 | Start-up, output common mode within 20 mV (ns) | at most 1000 | 303 ff_hot | 287.6 | 320.7 | 328.4 | 67 % | met |
 | Comparator decision at 10 mV overdrive (ns) | at most 2 | 0.73 ss_cold | 0.75 | 1.05 | 0.61 | 48 % | met |
 | Reset switch on-resistance (Ohm, project row) | at most 2000 | 1291 ss_cold | 575 | 1291 | 388 | 35 % | met |
@@ -60,7 +60,7 @@ make test    # unit tests of the measurements, then signoff run on each configur
 
 Longer runs outside CI are make targets: `make crossings` (the short benches at the supply, temperature and passive crossings), `make montecarlo` (30 offset samples and 10 repeat runs at tt), `make layout-rules` and `make pictures` (the layout PNGs in doc/).
 
-`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`.
+`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit 774b7c4 with an empty HOME it took 1,536 s (25.6 minutes) on 8 cores. The converter's spec group of `signoff/adc.toml` takes 1,054 s of that, most of it the transistor conversions (three codes, the preset-then-repeat pair with two mismatch samples and the 80 MHz codes at three corners); the integrator's benches take 424 s.
 
 | Folder | Contents |
 |---|---|
