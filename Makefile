@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := build/gds/integrator.gds build/gds/comparator.gds
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tools rtl layout sim test pytest signoff layout-rules pictures crossings montecarlo clean
+.PHONY: all tools rtl model layout sim test pytest signoff layout-rules pictures crossings montecarlo clean
 
-all: tools rtl layout
+all: tools rtl model layout
 
 tools:
 	@for tool in ngspice iverilog vvp signoff patch; do \
@@ -16,11 +16,21 @@ tools:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
 	@test -f /usr/local/lib/ngspice/ivlng.so -o -f /usr/lib/ngspice/ivlng.so -o -f /usr/lib/x86_64-linux-gnu/ngspice/ivlng.so || { echo "missing ngspice's Icarus bridge ivlng.so"; exit 1; }
 
-rtl: build/rtl/adc_controller.vvp
+rtl: build/rtl/adc_controller.vvp build/rtl/controller_bench.vvp
 
 build/rtl/adc_controller.vvp: rtl/adc_controller.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+build/rtl/controller_bench.vvp: model/adc_model.sv rtl/adc_controller.sv rtl/controller_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+model: build/model/sweep.vvp
+
+build/model/sweep.vvp: model/adc_model.sv model/sweep.sv rtl/adc_controller.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 layout: $(LAYOUTS)
 
@@ -30,12 +40,12 @@ build/gds/%.gds: layout/%.py | $(PYTHON)
 
 $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy pytest klayout psutil
+	$(PYTHON) -m pip install --quiet numpy pytest klayout psutil matplotlib
 
 sim: all $(PYTHON)
 	signoff sim signoff/adc.toml conversion --corner tt --at input_code=128
 
-pytest: rtl $(PYTHON)
+pytest: rtl model $(PYTHON)
 	$(PYTHON) -m pytest tests
 
 signoff: all $(PYTHON)

@@ -4,6 +4,7 @@ comparator decision time at 10 mV overdrive after a full-scale opposite decision
 .param vcm=0.5375
 .param rsrc=2k
 .param cnode=0.2p
+.param overdrive=0.01
 
 Vdd vdd 0 {vdd}
 
@@ -16,7 +17,7 @@ Rclkd clkdsrc clkdin 100
 Xbufd clkd clkdin vdd 0 sg13g2_buf_4
 
 * differential input, stepped in each reset half
-Vdiff diff 0 pwl(0 0.4 20n 0.4 20.1n -0.4 45n -0.4 45.1n 0.01 70n 0.01 70.1n 0.4 95n 0.4 95.1n -0.01)
+Vdiff diff 0 pwl(0 0.4 20n 0.4 20.1n -0.4 45n -0.4 45.1n {overdrive} 70n {overdrive} 70.1n 0.4 95n 0.4 95.1n {-overdrive})
 Bsrcp srcp 0 v={vcm}+v(diff)/2
 Bsrcn srcn 0 v={vcm}-v(diff)/2
 

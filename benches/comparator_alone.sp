@@ -3,6 +3,7 @@ comparator alone, decision time at 10 mV overdrive after a full-scale opposite d
 .param tper=25n
 .param rsrc=2k
 .param cnode=0.2p
+.param overdrive=0.01
 
 Vdd vdd 0 {vdd}
 
@@ -13,8 +14,8 @@ Xbuf clk clkin vdd 0 sg13g2_buf_4
 
 * inputs about the 0.5375 V integrator output common mode, stepped in each reset half
 * differential 0.4, -0.4, 10 mV, 0.4, -10 mV
-Vsrcp srcp 0 pwl(0 0.7375 20n 0.7375 20.1n 0.3375 45n 0.3375 45.1n 0.5425 70n 0.5425 70.1n 0.7375 95n 0.7375 95.1n 0.5325)
-Vsrcn srcn 0 pwl(0 0.3375 20n 0.3375 20.1n 0.7375 45n 0.7375 45.1n 0.5325 70n 0.5325 70.1n 0.3375 95n 0.3375 95.1n 0.5425)
+Vsrcp srcp 0 pwl(0 0.7375 20n 0.7375 20.1n 0.3375 45n 0.3375 45.1n {0.5375 + overdrive / 2} 70n {0.5375 + overdrive / 2} 70.1n 0.7375 95n 0.7375 95.1n {0.5375 - overdrive / 2})
+Vsrcn srcn 0 pwl(0 0.3375 20n 0.3375 20.1n 0.7375 45n 0.7375 45.1n {0.5375 - overdrive / 2} 70n {0.5375 - overdrive / 2} 70.1n 0.3375 95n 0.3375 95.1n {0.5375 + overdrive / 2})
 
 * integrator output stand-in
 Rinp srcp inp {rsrc}

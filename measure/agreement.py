@@ -1,0 +1,74 @@
+"""Agreement bench: one transistor conversion at the centre of a code against the model at the same corner."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import conversion, model_run
+from measure.model_bench import centre
+
+ROOT = model_run.ROOT
+CODE = 128
+
+
+def flatten(path):
+    """The deck's text with every .include of the project read in, and $ROOT set."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if found:
+            lines += flatten(Path(path).parent / found.group(1)).splitlines()
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def transistor_deck(folder, code):
+    body = flatten(ROOT / "benches" / "conversion.sp").splitlines()
+    deck = [
+        f"transistor conversion at the centre of code {code}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *body[1:],
+        f".param input_code={code}",
+    ]
+    path = folder / "conversion.sp"
+    path.write_text("\n".join(line for line in deck if line.strip().lower() != ".end") + "\n.end\n")
+    return path
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    transistor = folder / "transistor"
+    transistor.mkdir(exist_ok=True)
+    deck = transistor_deck(transistor, CODE)
+
+    # the long transistor run and the block parameters side by side
+    log = open(transistor / "run.log", "w")
+    spice = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT, cwd=transistor)
+    params_run = subprocess.run([sys.executable, "-m", "measure.model_params", str(folder / "params.txt")], capture_output=True, text=True)
+    (folder / "params.log").write_text(params_run.stdout + params_run.stderr)
+    status = spice.wait()
+    log.close()
+    if params_run.returncode != 0:
+        raise model_run.ModelError(f"block parameters failed: {(params_run.stdout + params_run.stderr).strip()[-500:]}")
+    if status != 0:
+        raise model_run.ModelError(f"the transistor conversion failed, see {log.name}")
+    print(params_run.stdout.strip())
+
+    lines = dict(line.split(" = ") for line in conversion.figures(transistor))
+    transistor_code = int(lines["code"])
+    codes, _ = model_run.run(folder / "params.txt", [centre(CODE)], folder, "agreement")
+    print(f"transistor_code = {transistor_code}")
+    print(f"model_code = {codes[0]}")
+    print(f"code_difference_lsb = {abs(codes[0] - transistor_code)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model_run.ModelError, conversion.MeasurementError, KeyError) as error:
+        print(f"agreement bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,102 @@
+import math
+import shutil
+
+import pytest
+
+from measure import agreement, model_run
+from measure.model_bench import centre
+
+IDEAL = "tests/cases/model_params_ideal.txt"
+
+def edited(tmp_path, changes):
+    lines = []
+    for line in open(IDEAL).read().splitlines():
+        name = line.split()[0]
+        if name in changes:
+            if changes[name] is None:
+                continue
+            line = f"{name} {changes[name]}"
+        lines.append(line)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ideal_loop_gives_the_code_of_each_centre(tmp_path):
+    codes, cpu = model_run.run(IDEAL, [centre(0), centre(37), centre(128), centre(255)], tmp_path, "ideal", jobs=2)
+    assert codes == [0, 37, 128, 255]
+    assert cpu > 0
+
+
+def test_input_beyond_full_scale_saturates(tmp_path):
+    codes, _ = model_run.run(IDEAL, [0.6, -0.6], tmp_path, "beyond")
+    assert codes == [255, 0]
+
+
+def test_offsets_move_the_code_by_their_sign(tmp_path):
+    # the ota offset is referred to the input through both resistors, 2 vos at a ratio of 1
+    up = edited(tmp_path, {"ota_offset_mv": -3.9})
+    codes, _ = model_run.run(up, [centre(128)], tmp_path, "up")
+    assert codes == [130]
+    down = edited(tmp_path, {"ota_offset_mv": 3.9})
+    codes, _ = model_run.run(down, [centre(128)], tmp_path, "down")
+    assert codes == [126]
+
+
+def test_dac_ratio_sets_the_gain(tmp_path):
+    # a dac path 2 % longer scales the input by 1.02, 2.4 lsb at code 248 and -1.9 lsb at code 8
+    path = edited(tmp_path, {"dac_ratio": 1.02})
+    codes, _ = model_run.run(path, [centre(248), centre(8)], tmp_path, "ratio")
+    assert codes == [250, 6]
+
+
+def leaky_loop(vin, gain_db, rc_ns=101.0, period_ns=25.0):
+    """Code of a loop with a leaky integrator and no delays, stepped exactly a period at a time."""
+    gain = 10 ** (gain_db / 20)
+    slowed = rc_ns * (1 + 1 / gain)
+    leak = 2 / (gain * slowed)
+    decay = math.exp(-leak * period_ns)
+
+    def step(state, one):
+        drive = (vin + (-0.5 if one else 0.5)) / slowed
+        return state * decay + drive / leak * (1 - decay)
+
+    state = step(0.0, True)
+    count = 0
+    for _ in range(256):
+        one = state > 0
+        count += one
+        state = step(state, one)
+    return min(count, 255)
+
+
+def test_low_gain_leaks_towards_mid_scale(tmp_path):
+    path = edited(tmp_path, {"ota_gain_neg_db": 20, "ota_gain_mid_db": 20, "ota_gain_pos_db": 20})
+    inputs = [centre(252), centre(128), centre(30)]
+    codes, _ = model_run.run(path, inputs, tmp_path, "leak")
+    assert codes == [leaky_loop(value, 20) for value in inputs]
+    assert codes == [248, 128, 34]
+
+
+def test_missing_parameter_or_file_fails(tmp_path):
+    with pytest.raises(model_run.ModelError, match="dac_rise_ns"):
+        model_run.run(edited(tmp_path, {"dac_rise_ns": None}), [0.0], tmp_path, "missing")
+    with pytest.raises(model_run.ModelError, match="missing"):
+        model_run.run(tmp_path / "none.txt", [0.0], tmp_path, "none")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(open(IDEAL).read().replace("rc_ns 101", "rc_ns"))
+    with pytest.raises(model_run.ModelError, match="rc_ns"):
+        model_run.run(garbled, [0.0], tmp_path, "garbled")
+
+
+def test_deck_is_flattened_with_the_root(tmp_path):
+    (tmp_path / "inner").mkdir()
+    (tmp_path / "inner" / "part.inc").write_text("vclock a 0 1\n.model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    (tmp_path / "deck.sp").write_text("title\n.include inner/part.inc\n.end\n")
+    text = agreement.flatten(tmp_path / "deck.sp")
+    assert "vclock a 0 1" in text
+    assert f"{model_run.ROOT}/build/x.vvp" in text
+    assert ".include" not in text
+    with pytest.raises(FileNotFoundError):
+        agreement.flatten(tmp_path / "absent.sp")
+    assert shutil.which("ngspice") is not None
