@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := build/gds/integrator.gds build/gds/comparator.gds
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tools rtl model layout sim test pytest signoff layout-rules pictures crossings montecarlo clean
+.PHONY: all tools rtl model layout sim test pytest signoff layout-rules pictures datasheet crossings montecarlo clean
 
 all: tools rtl model layout
 
@@ -58,6 +58,17 @@ layout-rules: layout $(PYTHON)
 
 pictures: layout $(PYTHON)
 	for cell in integrator comparator; do $(PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell-layout.png; done
+
+# datasheet curves and the noise estimate, each from its own run in build/datasheet
+OVERDRIVES := 0.001,0.002,0.005,0.01,0.02,0.05,0.1
+datasheet: all $(PYTHON)
+	signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
+	$(PYTHON) doc/plot_curves.py transfer build/datasheet/model/spec/model doc/transfer.png
+	signoff sim signoff/integrator.toml loop --corner tt,ss_cold,ff_hot --out build/datasheet/loop
+	$(PYTHON) doc/plot_curves.py loop build/datasheet/loop/spec/loop doc/loop-gain.png
+	signoff sim signoff/comparator.toml decision --corner tt,ss_cold,ff_hot --at overdrive=$(OVERDRIVES) --out build/datasheet/decision
+	$(PYTHON) doc/plot_curves.py decision build/datasheet/decision/spec/values.csv doc/decision-time.png
+	signoff sim benches/datasheet.toml noise --corner tt --out build/datasheet/noise
 
 # short benches at the supply and temperature crossings and with the passives against the transistors
 CROSSING_BENCHES := loop gain startup comparator dac switch

@@ -212,6 +212,30 @@ Start-up presets collapsed
 Preset at the old common mode
    After the output common mode moved to 0.5375 V, the repeat bench still preset the outputs at 0.8 V and 0.4 V, a common mode of 0.6 V that the integrator no longer holds in operation. The first reset then carried a 62 mV common-mode step as well as the differential preset, the two conversions of one run left the reset with different residues (-0.71 mV and -2.06 mV at ss_cold) and the codes of tt and ss_cold sample 1 differed by one (``conversion_repeat`` in ``.ci/run`` on commit b524c1d). The preset is now 0.7375 V and 0.3375 V, the same 0.4 V differential about the operating common mode. Both residues then agree within 0.04 mV and both codes are equal at every corner (``signoff sim signoff/adc.toml repeat --corner tt,ss_cold,ff_hot``).
 
+Model and its parameters
+------------------------
+
+Integrator time constant under a leak
+   The first parameter deck took (Rs + Rin) Cint from the magnitude of the integrator's response at 500 kHz and required its phase within 5 deg of -90 deg. With the folding-width fault planted, the OTA gain fell to 30.9 dB at tt, the leak pole moved to about 80 kHz, the phase read -80.8 deg, and the model bench stopped instead of reporting the INL that the fault causes (``signoff sim signoff/adc.toml model --corner tt`` on a patched copy). The deck now takes the imaginary part of 1/H, which is the slope term of the model's equation whatever the leak, and removes the gain and bandwidth terms with the measured gain and unity gain. The phase check allows 45 deg. With the fault the bench then reads 1.74 LSB of INL at tt.
+
+Comparator offset from a ramp
+   A 10 us differential ramp at the comparator's input took 4 minutes of transient at one corner. The offset is now found by an 11-step bisection over ±40 mV of two inputs at once, one decided after a full-scale one and one after a full-scale zero, down to 0.04 mV. At tt both trip points read 0.33 mV, so no hysteresis was seen.
+
+Modulator operating point at ss_cold
+   The short modulator run that times CLKD and the DAC edges stopped at ss_cold with "timestep too small" and every node at nan. It converges once ``.ic`` holds RST, FORCE and the reset switch gates at the levels that their sources drive.
+
+Bits that do not alternate
+   Near mid-scale the loop settles into the pattern 1100 rather than 1010, because the DAC lands a few nanoseconds after each clock edge. The clock-path run therefore lasts 29 cycles and averages about six edges of each kind after the first two cycles, and fails with fewer than three.
+
+Case of the controller's path
+   The agreement bench writes its own transistor deck, and the first sign-off run found no VALID pulse at any corner (``.ci/run`` on commit c092b63). ngspice lowers the case of a model's strings, so the d_cosim path to the controller named a folder that did not exist, Icarus never started, and the outputs stayed at 0. The bench now copies the controller beside the deck and names it by a relative path.
+
+Controller
+----------
+
+Windows that the outputs cannot show
+   A counting window that ends at phase 259 instead of 258 can't be seen at the controller's outputs, because the code is taken on the edge that starts phase 259, before the extra bit is counted. A window that starts at phase 2 shows only with a negative comparator offset, because the phase-2 decision is taken on a reset integrator. The planted window fault therefore ends the count at phase 257, which the controller bench catches through the count check and the code centres.
+
 Simulation time
 ---------------
 

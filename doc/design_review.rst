@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. Each finding is listed below with the test or run that covers it. "Not yet built" means that the covering part does not exist and that the item stands in ``signoff/pending``.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. Each finding is listed below with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - high
      - Counting from a zero integrator whose first decision is taken in reset gives floor(255 v + 1). The centre of code 32 reads 33 and code 0 never appears.
      - Two reset cycles, one forced period with the DAC held in the one state that is not counted, then 256 counted periods and the latch (260 cycles).
-     - ``conversion_typical`` at codes 32, 128 and 224 on transistors. The model rows and the controller bench are not yet built.
+     - ``conversion_typical`` at codes 32, 128 and 224 on transistors, ``model_inl`` and ``model_dnl`` over all 256 codes with the real controller, and the controller bench (``logic_bench``), which checks the code of inputs beyond full scale and at the centres of codes 0, 1, 254 and 255.
    * - R2
      - medium
      - The switch resistance leaves Ron (vin - vdac) / R on Cint at the end of reset. When the DAC follows the comparator during reset, that residue depends on the previous code, so back-to-back codes can differ.
@@ -41,22 +41,22 @@ The architecture was reviewed before design work by reviewers who had only the s
      - low
      - Under d_cosim the controller draws no current, so the power figure leaves it out.
      - The flow reports the controller's power, and a goal holds the sum to 1.5 mW.
-     - Not yet built (the flow). ``conversion.power_mw`` covers the analog blocks, clocking and references only.
+     - ``controller_power`` (``flow.power_mw``, the higher of the flow's slow and fast corners) and the goal ``macro_power_mw``, the sum of ``power`` and ``controller_power``, held to 1.5 mW.
    * - R7
      - low
      - VALID was defined both as a pulse after every conversion and as a change of CODE.
      - VALID is high for one cycle after every conversion.
-     - ``rtl/cosim_smoke.sp`` shows one VALID pulse per conversion. The self-checking controller bench is not yet built.
+     - ``logic_bench``: the controller bench checks one VALID pulse after every conversion and none otherwise, also around an RST_N that falls in the middle of a conversion.
    * - R8
      - medium
      - A flip-flop clocked half a period late moves the code edges of the ideal loop by up to 0.37 LSB, most of the DNL budget.
      - CLKD is delayed by about 3 ns (0.12 T at 40 MHz).
-     - Not yet built (model DNL row with the loop delay taken from the comparator and flip-flop benches).
+     - ``model_dnl``, with CLKD and the DAC edges timed at each corner on the modulator's own clock path (``clkd_delay_ns``, ``dac_rise_ns``, ``dac_fall_ns`` of the ``model`` bench).
    * - S1
      - medium
      - Unequal delays from CLKD to the DAC output for a rising and a falling bit stretch every run of ones. A 0.25 ns difference costs about 1.2 LSB at code 128, which no row sees because the model has no such term and the corner conversions test only code 208.
      - The flip-flop has a true and a complement core, and the DAC drivers are sized for even edges. The difference of the differential crossing times is held to 50 ps at every corner by the project row ``dac_skew``.
-     - ``dac_skew`` (``benches/dac.sp``) at tt, ss_cold and ff_hot. Passing the measured skew to the model and running the agreement bench at code 128 are not yet built.
+     - ``dac_skew`` (``benches/dac.sp``) at tt, ss_cold and ff_hot. The model applies the measured rising and falling DAC delays of each corner, and ``model_agreement`` compares it with a transistor conversion at the centre of code 128 at every corner.
    * - S2
      - medium
      - With RST high during the operating point, an ``.ic`` on the integrator outputs leaves only a few percent of the preset on Cint, while ``preset_v`` read at the outputs still reports the full value.

@@ -52,7 +52,7 @@ def loop(folder, target):
         magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(gain)), color=COLOURS[corner], label=label)
         phase.semilogx(frequency, numpy.degrees(numpy.unwrap(numpy.angle(gain))), color=COLOURS[corner])
     magnitude.axhline(0, color="0.5", linewidth=0.6)
-    magnitude.set(ylabel="loop gain (dB)", title="Integrator loop gain (extracted integrator and comparator)")
+    magnitude.set(ylabel="loop gain (dB)", title="Loop gain, extracted integrator and comparator, comparator clock high")
     phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -34,8 +35,15 @@ def transistor_deck(folder, code):
         *body[1:],
         f".param input_code={code}",
     ]
+    # ngspice lowers the case of a model's strings, so the controller is copied beside the deck
+    text = "\n".join(line for line in deck if line.strip().lower() != ".end") + "\n.end\n"
+    found = re.search(r'sim_args=\["([^"]+)"\]', text)
+    if not found:
+        raise model_run.ModelError("the conversion deck holds no d_cosim controller")
+    shutil.copy(found.group(1), folder / "controller.vvp")
+    text = text.replace(found.group(0), 'sim_args=["./controller.vvp"]')
     path = folder / "conversion.sp"
-    path.write_text("\n".join(line for line in deck if line.strip().lower() != ".end") + "\n.end\n")
+    path.write_text(text)
     return path
 
 

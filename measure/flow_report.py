@@ -7,7 +7,6 @@ from pathlib import Path
 DESIGN = "adc_controller"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
-POWER_CORNER = "slow"
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 RULE = re.compile(r"^(=+|-+)$")
@@ -111,7 +110,7 @@ def unrouted_nets(text):
     return int(counts[0].group(1))
 
 
-def power_watts(text, corner=POWER_CORNER):
+def power_watts(text, corner):
     body = section(sections(text), "finish report_power")
     current = None
     totals = {}
@@ -145,7 +144,7 @@ def read(path):
         raise FlowReportError(f"can't read {path}: {error.strerror}") from error
 
 
-def figures(work, corners=CORNERS, power_corner=POWER_CORNER):
+def figures(work, corners=CORNERS):
     work = Path(work)
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
@@ -162,7 +161,7 @@ def figures(work, corners=CORNERS, power_corner=POWER_CORNER):
         "violations": drc + unrouted_nets(closing),
         "setup_slack_ns": min(slack["setup"] for slack in slacks.values()),
         "hold_slack_ns": min(slack["hold"] for slack in slacks.values()),
-        "power_mw": 1e3 * power_watts(read(reports / "6_finish.rpt"), power_corner),
+        "power_mw": 1e3 * max(power_watts(read(reports / "6_finish.rpt"), corner) for corner in corners),
     }
 
 
@@ -185,7 +184,7 @@ def main(argv=None):
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
     print("\n".join(format_figures(values)))
-    print(f"flow_report: power_mw is the total at the {POWER_CORNER} corner", file=sys.stderr)
+    print("flow_report: power_mw is the higher total of the two corners", file=sys.stderr)
     return 0
 
 

@@ -88,7 +88,7 @@ def test_known_answer(tmp_path):
     assert values["violations"] == 3
     assert values["setup_slack_ns"] == pytest.approx(8.0339, abs=1e-9)
     assert values["hold_slack_ns"] == pytest.approx(0.1050, abs=1e-9)
-    assert values["power_mw"] == pytest.approx(0.0796, rel=1e-9)
+    assert values["power_mw"] == pytest.approx(0.121, rel=1e-9)
 
 
 def test_printed_figures(tmp_path, capsys):
@@ -97,7 +97,7 @@ def test_printed_figures(tmp_path, capsys):
         "violations = 3",
         "setup_slack_ns = 8.0339",
         "hold_slack_ns = 0.1050",
-        "power_mw = 0.0796",
+        "power_mw = 0.121",
     ]
 
 

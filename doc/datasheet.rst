@@ -1,0 +1,462 @@
+Incremental delta-sigma ADC, 8 bit, IHP SG13G2
+==============================================
+
+The macro is an 8-bit incremental analog-to-digital converter for a microcontroller on IHP SG13G2. It converts a slow differential sensor voltage of ±0.5 V around 0.6 V, driven from a 1 kΩ source, at 153.8 kS/s from a 40 MHz clock and a 1.2 V core. The modulator is a first-order continuous-time delta-sigma loop: a fully differential RC integrator around a folded-cascode OTA with continuous-time common-mode feedback, a double-tail latched comparator with an SR output latch, a TSPC flip-flop and a two-level resistive feedback DAC. The integrating capacitors are reset before every conversion, so a fixed input always gives the same code. A synthesised controller counts the ones of 256 clock periods and latches the code.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+               Rs 1k   Rin                   Cint
+    VINP ──/\/\──/\/\──┬─────────────────────┤├──────┬── OUTP ──┐
+                       ├──── reset switch (RST) ─────┤          │   ┌────────────┐ held  ┌──────┐ BIT  ┌──────────────┐
+                       │   folded-cascode OTA, CMFB  │          ├──▶│ comparator ├──────▶│ TSPC ├──┬──▶│ feedback DAC ├──▶ DACP, DACN
+    DACP ───/\/\───────┘  Rdac   (same on the N side)│          │   └─────▲──────┘       └──▲───┘  │   └──────▲───────┘
+                                                     └── OUTN ──┘         │ CLKC             │ CLKD │          │ FORCE
+    CLK ──▶ kit buffer ──▶ CLKC ──▶ RC delay stage (about 3 ns) ──▶ CLKD ─┴──────────────────┘      │          │
+    RST_N ──▶ adc_controller (clocked by CLKD): 260-cycle sequence, ones counter ◀── BIT ───────────┘          │
+                    └──▶ RST, FORCE (kit drivers) ───────────────────────────────────────────────────────────┘
+                    └──▶ CODE[7:0], VALID
+
+Rs is the sensor's source resistance. Rin is 1 kΩ shorter than Rdac plus the DAC switch, so the input and feedback paths match, and the gain is set by one resistor type in one interdigitated array.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.2 V core, 1.08 V to 1.32 V
+   * - VINP, VINN
+     - analog in
+     - Input, 0.6 V common mode, ±0.25 V each, from a 1 kΩ source
+   * - VREFP, VREFN
+     - analog in
+     - References, 0.85 V and 0.35 V (0.5 V differential)
+   * - IBIAS
+     - analog in
+     - 10 µA sunk into a diode-connected NMOS, source impedance above 10 MΩ
+   * - CLK
+     - digital in
+     - 40 MHz, 50 % duty
+   * - RST_N
+     - digital in
+     - Active-low reset, asserted asynchronously
+   * - CODE[7:0]
+     - digital out
+     - Last code, offset binary, 0 for -0.5 V and 255 near +0.5 V
+   * - VALID
+     - digital out
+     - High for one CLKD cycle after every conversion
+
+The ideal code is min(255, floor(256 (VINP - VINN + 0.5 V) / 1 V)), with the input taken at the sensor, ahead of its 1 kΩ. Inputs beyond full scale saturate at 0 and 255.
+
+Conversion sequence
+-------------------
+
+A conversion takes 260 periods of CLKD, which is CLK delayed by the kit clock buffer and one RC delay stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Action
+   * - 0 and 1
+     - 2
+     - RST and FORCE are high. The reset switches short both integrating capacitors, the DAC is held in the state that a counted one applies, and the ones counter is cleared.
+   * - 2
+     - 1
+     - RST is low and FORCE is high. The integrator runs for one period with the DAC held. This period is not counted.
+   * - 3 to 258
+     - 256
+     - FORCE is low. The comparator decides on each rising edge of CLKC, the flip-flop passes the decision to the DAC on the rising edge of CLKD, and the controller counts BIT on each falling edge of CLKD.
+   * - 259
+     - 1
+     - CODE takes min(count, 255) on the rising edge of CLKD, and VALID is high for this cycle.
+
+Conversions follow one another while RST_N is high. While RST_N is low, RST and FORCE are held high, CODE is 0 and VALID is low, and the first conversion after RST_N rises starts with phase 0. A conversion cut by RST_N gives no VALID pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - Conversion time at 40 MHz
+     - 6.5 µs (153.8 kS/s)
+   * - CLKD after CLKC (the delay stage)
+     - 2.61 ns to 4.46 ns (ff_hot to ss_cold)
+   * - DAC output after CLKC, rising and falling bit
+     - 2.91 ns to 5.32 ns, within 40 ps of each other at every corner
+   * - Comparator decision at 10 mV overdrive
+     - 0.61 ns to 1.05 ns (extracted comparator)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.08 V to 1.32 V
+   * - Junction temperature
+     - -40 C to 125 C
+   * - References VREFP and VREFN
+     - 0.85 V and 0.35 V, each from 10 Ω or less
+   * - Input common mode
+     - 0.6 V, from a 1 kΩ source per side
+   * - Bias current IBIAS
+     - 10 µA
+   * - Clock
+     - 40 MHz, 50 % duty (80 MHz is a stretch figure)
+
+Electrical characteristics
+--------------------------
+
+The figures come from the sign-off run of commit COMMIT (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner, "Schematic" the converter configuration with the integrator as its schematic and the comparator as its extracted layout, and "Extracted" the integrator and comparator extracted from their layouts. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Model
+     - Schematic
+     - Extracted
+     - Worst at
+     - Margin
+     - Status
+   * - Loop unity-gain frequency (MHz)
+     - at least 200
+     -
+     - 257.1
+     - 216.6
+     - ff_hot
+     - 8 %
+     - met
+   * - Loop phase margin (deg)
+     - at least 55
+     -
+     - 55.2
+     - 56.8
+     - ss_cold
+     - 3 %
+     - met
+   * - CMFB loop phase margin (deg)
+     - at least 45
+     -
+     - 57.5
+     - 58.8
+     - ff_hot
+     - 31 %
+     - met
+   * - Loop unity gain, ss and ff at 1.08 V and 125 C (MHz, project row)
+     - at least 200
+     -
+     -
+     - 203.0
+     - ff, 1.08 V, 125 C
+     - 1.5 %
+     - met
+   * - Loop phase margin, ss and ff at 1.32 V and -40 C (deg, project row)
+     - at least 55
+     -
+     -
+     - 56.05
+     - ss, 1.32 V, -40 C
+     - 2 %
+     - met
+   * - CMFB phase margin, ss and ff at 1.08 V and 125 C (deg, project row)
+     - at least 45
+     -
+     -
+     - 55.4
+     - ff, 1.08 V, 125 C
+     - 23 %
+     - met
+   * - Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row)
+     - at least 200
+     -
+     - 225.2 (run B)
+     - 189.7
+     - ss, low passives
+     - -5 %
+     - missed after three attempts, pending
+   * - OTA gain at 0 and ±0.30 V (dB, project row)
+     - at least 50
+     -
+     -
+     - 52.6
+     - ss, low passives
+     - 5 %
+     - met
+   * - OTA gain, ss and ff at 1.08 V and 125 C (dB, project row)
+     - at least 50
+     -
+     -
+     - 47.5
+     - ss, 1.08 V, 125 C
+     - -5 %
+     - missed after three attempts, pending
+   * - Start-up, output common mode within 20 mV (ns)
+     - at most 1000
+     -
+     - 303.0
+     - 328.4
+     - ff_hot
+     - 67 %
+     - met
+   * - Comparator decision at 10 mV overdrive (ns)
+     - at most 2
+     -
+     -
+     - 1.05
+     - ss_cold
+     - 48 %
+     - met
+   * - Reset switch on-resistance (Ohm, project row)
+     - at most 2000
+     -
+     - 1290.6
+     - 1318.1
+     - ss, low passives
+     - 34 %
+     - met
+   * - DAC rising and falling delay difference (ps, project row)
+     - at most 50
+     -
+     - 20.6
+     -
+     - ff_hot
+     - 59 %
+     - met (DAC not drawn)
+   * - Code error at codes 32, 128 and 224 (LSB)
+     - at most 1
+     -
+     - 0
+     -
+     - tt
+     -
+     - met
+   * - Power, supply and references, 40 MHz (mW)
+     - at most 1.5
+     -
+     - 0.656
+     -
+     - tt
+     - 56 %
+     - met
+   * - Code error, preset then repeat, 2 mismatch samples (LSB)
+     - at most 2
+     -
+     - 1
+     -
+     - ss_cold
+     - 50 %
+     - met
+   * - Difference of the two codes (LSB)
+     - 0
+     -
+     - 0
+     -
+     - all
+     -
+     - met
+   * - Code error at 80 MHz (LSB, stretch)
+     - at most 2
+     -
+     - 0
+     -
+     - all
+     -
+     - stretch
+   * - OTA offset, 2 mismatch samples (mV, project row)
+     - within ±2.1
+     -
+     - -0.64
+     -
+     - tt
+     - 69 %
+     - met
+   * - Own LU.b and wide-line spacing count (project row)
+     - 0
+     -
+     -
+     - 0
+     - both layouts
+     -
+     - met
+   * - INL over all 256 codes, untrimmed (LSB)
+     - at most 1
+     - 0.44
+     -
+     -
+     - ff_hot
+     - 56 %
+     - met
+   * - DNL over all 256 codes (LSB)
+     - at most 0.5
+     - 0.23
+     -
+     -
+     - ss_cold
+     - 55 %
+     - met
+   * - Model against transistors, centre of code 128 (LSB)
+     - at most 1
+     - AGREEMENT
+     -
+     -
+     - AGREEMENT_AT
+     -
+     - met
+   * - Controller bench failures, unknown outputs after reset
+     - 0 and 0
+     - 0 and 0 (Icarus)
+     -
+     -
+     -
+     -
+     - met
+   * - Controller flow: violations, setup and hold slack (ns)
+     - 0, at least 0, at least 0
+     -
+     -
+     - 0, 8.03, 0.105 (flow)
+     - slow (setup), fast (hold)
+     -
+     - met
+   * - Controller power at 40 MHz (mW, project row)
+     - at most 0.15
+     -
+     -
+     - 0.121 (flow)
+     - fast
+     - 19 %
+     - met
+   * - Power of the converter and the controller (mW, goal)
+     - at most 1.5
+     -
+     -
+     - 0.777
+     - tt and the flow's fast corner
+     - 48 %
+     - met
+
+Noise
+-----
+
+The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt``, run C). The sensor's own 1 kΩ is left noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value at tt
+   * - Input noise density at 100 kHz
+     - 86 nV/√Hz
+   * - Noise through the 6.4 µs averaging window of a conversion (10 Hz to 1 GHz, sinc squared weighting)
+     - 34 µV rms, 0.009 LSB
+   * - Share of the noise power at 100 kHz from the integrator's poly resistors
+     - 89 %
+
+The resistors dominate, as expected of 100 kΩ input paths, and the noise is far below one LSB (3.9 mV).
+
+Curves
+------
+
+Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C), and the run folder is printed under the curve.
+
+.. image:: transfer.png
+   :alt: Transfer curve, INL and DNL of the model at tt, ss_cold and ff_hot
+
+.. image:: loop-gain.png
+   :alt: Differential loop gain of the extracted integrator at tt, ss_cold and ff_hot
+
+.. image:: decision-time.png
+   :alt: Decision time of the extracted comparator against overdrive
+
+The layouts of the integrator (84 µm by 235 µm) and the comparator (27 µm by 20 µm), drawn by ``doc/plot_layout.py`` from the GDS that ``make layout`` writes:
+
+.. image:: integrator-layout.png
+   :alt: Integrator layout
+
+.. image:: comparator-layout.png
+   :alt: Comparator layout
+
+Model
+-----
+
+``model/adc_model.sv`` is a real-number model of the modulator that drives the controller ``rtl/adc_controller.sv`` unchanged in Icarus. Its integrator state y (OUTP - OUTN) follows
+
+.. code-block:: text
+
+   y'' / w + (1 + 1/A + g / (w RC)) y' + g / (A RC) y = (vin + vdac / ratio - g vos) / RC,   g = 1 + 1 / ratio
+
+with the OTA gain A interpolated in dB between the gains measured at -0.3, 0 and +0.3 V of output, w the loop's unity gain, RC = (Rs + Rin) Cint, ratio = (Rdac + Ron) / (Rs + Rin), vos the OTA offset and vdac = -0.5 V for a one. Between two events the inputs are constant and the state is stepped exactly with the two roots of the equation. The comparator decides y against its offset on each rising CLK edge, after its decision time, the flip-flop takes the held decision on CLKD, and the DAC switches after the measured rising or falling delay from the clock. RST holds y at zero, and FORCE holds the DAC in the one state through the same drivers.
+
+The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks (``measure/model_params.py``) and sweeps the model over the whole range in steps of 0.025 LSB. Run A gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA gain at -0.3, 0 and +0.3 V (dB)
+     - 54.7, 55.3, 54.7
+     - 53.1, 54.3, 53.0
+     - 52.7, 53.3, 52.7
+   * - OTA offset (mV)
+     - 0.001
+     - 0.001
+     - 0.002
+   * - Loop unity gain (MHz)
+     - 326.9
+     - 381.4
+     - 257.1
+   * - (Rs + Rin) Cint (ns)
+     - 101.3
+     - 121.2
+     - 83.9
+   * - (Rdac + Ron) / (Rs + Rin)
+     - 0.9984
+     - 0.9980
+     - 0.9978
+   * - Comparator offset (mV)
+     - 0.33
+     - 0.18
+     - 0.53
+   * - Comparator decision at 10 mV (ns)
+     - 0.75
+     - 1.04
+     - 0.61
+   * - CLKD after CLKC (ns)
+     - 3.23
+     - 4.46
+     - 2.61
+   * - DAC after CLKC, rising and falling bit (ns)
+     - 3.72, 3.69
+     - 5.32, 5.32
+     - 2.95, 2.91
+   * - INL, DNL (LSB)
+     - 0.31, 0.18
+     - 0.36, 0.23
+     - 0.44, 0.15
+
+A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``, and
+
+.. code-block:: text
+
+   vvp -n build/model/sweep.vvp +params=PARAMETERS +inputs=INPUTS +codes=CODES
+
+converts each differential input of INPUTS (one value in volts a line) and writes the input and its code to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres takes 1.2 to 1.7 CPU seconds.
