@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LAYOUTS := build/gds/integrator.gds build/gds/comparator.gds
+LAYOUTS := build/gds/integrator.gds build/gds/comparator.gds build/gds/feedback_dac.gds
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all tools rtl model layout sim test pytest signoff layout-rules pictures datasheet crossings montecarlo clean
@@ -57,7 +57,7 @@ layout-rules: layout $(PYTHON)
 	$(PYTHON) -m measure.layout_rules $(LAYOUTS)
 
 pictures: layout $(PYTHON)
-	for cell in integrator comparator; do $(PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell-layout.png; done
+	for cell in integrator comparator feedback_dac; do $(PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell-layout.png; done
 
 # datasheet curves and the noise estimate, each from its own run in build/datasheet
 OVERDRIVES := 0.001,0.002,0.005,0.01,0.02,0.05,0.1

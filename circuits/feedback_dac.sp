@@ -24,11 +24,4 @@ xn_refn_p DACN one VREFN VDD sg13_lv_pmos w=2u l=0.13u     $ as dacp
 xn_refp_n DACN one VREFP VSS sg13_lv_nmos w=2u l=0.13u     $ as dacp
 xn_refp_p DACN zero VREFP VDD sg13_lv_pmos w=28u l=0.13u ng=4    $ as dacp
 
-* wire loads
-xw_onen onen VSS cparasitic c=3f
-xw_one one VSS cparasitic c=6f
-xw_zero zero VSS cparasitic c=6f
-xw_dacp DACP VSS cparasitic c=5f
-xw_dacn DACN VSS cparasitic c=5f
-
 .ends feedback_dac

@@ -121,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of commit COMMIT (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner, "Schematic" the converter configuration with the integrator as its schematic and the comparator as its extracted layout, and "Extracted" the integrator and comparator extracted from their layouts. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row.
+The figures come from the sign-off run of commit ebad63c (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner, "Schematic" the converter configuration with the integrator as its schematic and the comparator as its extracted layout, and "Extracted" the integrator and comparator extracted from their layouts. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -312,10 +312,10 @@ The figures come from the sign-off run of commit COMMIT (run A) unless a figure 
      - met
    * - Model against transistors, centre of code 128 (LSB)
      - at most 1
-     - AGREEMENT
+     - 0
      -
      -
-     - AGREEMENT_AT
+     - all three
      -
      - met
    * - Controller bench failures, unknown outputs after reset
@@ -354,7 +354,7 @@ The figures come from the sign-off run of commit COMMIT (run A) unless a figure 
 Noise
 -----
 
-The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt``, run C). The sensor's own 1 kΩ is left noiseless.
+The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt`` within ``make datasheet`` on the sources of commit ebad63c, run C). The sensor's own 1 kΩ is left noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,7 @@ The resistors dominate, as expected of 100 kΩ input paths, and the noise is far
 Curves
 ------
 
-Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C), and the run folder is printed under the curve.
+Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit ebad63c), and the run folder is printed under the curve.
 
 .. image:: transfer.png
    :alt: Transfer curve, INL and DNL of the model at tt, ss_cold and ff_hot

@@ -153,7 +153,7 @@ The DAC edge difference stays within 20.4 ps at the first four crossings. Two mi
 Mismatch
 --------
 
-``make montecarlo`` runs 30 fixed-seed samples of the OTA offset (``gain`` bench, tt) and 10 of the repeat bench at tt. The offset run gave a mean of -0.003 mV, a sigma of 0.727 mV (as signoff prints it, 0.715 mV over the population) and a worst sample of 1.34 mV (``build/montecarlo/offset``), on the integrator schematic without wire loads and the extracted comparator. The sigma is 4 % over the 0.7 mV budget of the plan, so the converter offset budget (twice the OTA offset) is about 1.1 LSB at 3 sigma. The repeat run was started and stopped before it finished, and its figures are not recorded.
+``make montecarlo`` runs 30 fixed-seed samples of the OTA offset (``gain`` bench, tt) and 10 of the repeat bench at tt. The offset run gave a mean of -0.003 mV, a sigma of 0.727 mV (as signoff prints it, 0.715 mV over the population) and a worst sample of 1.34 mV (``build/montecarlo/offset``), on the integrator schematic without wire loads and the extracted comparator. The sigma is 4 % over the 0.7 mV budget of the plan, so the converter offset budget (twice the OTA offset) is about 1.1 LSB at 3 sigma. The ten repeat samples (``signoff sim signoff/adc.toml repeat --corner tt --samples 10``, the second line of ``make montecarlo``, on the sources of commit ebad63c) gave a code error of 0 in nine samples and 1 LSB in sample 6 (mean 0.1 LSB, sigma 0.3 LSB, worst 1 LSB, against 2 LSB), and equal codes in every sample (difference 0). The preset across the capacitors was 0.398 V to 0.400 V, and the residue after each reset -1.24 mV to -0.96 mV, the same within 0.041 mV for the two conversions of a sample.
 
 Layout
 ------
@@ -178,6 +178,12 @@ Integrator nets and area
 
 Sizing fault missed the drawn comparator
    The planted comparator sizing slip patched only the schematic, and once the converter simulated the extracted comparator the slip no longer reached any figure. The patch now changes the latch tail in both the schematic and the layout script, so LVS still matches and the decision time at ss_cold (2.05 ns) shows it.
+
+Feedback DAC wire resistance
+   The first DAC layout passed DRC and LVS, but an extraction with wire resistance gave 248 Ohm on the switch path to VREFN at ss_cold, about 56 Ohm of it wiring, against 200 Ohm. Single via cuts on every strip and thin Metal4 jumpers in series caused it. Vias now run along each strip, the references are wide bars, the P and N output strips are joined straight across the gate channel and the gate tracks moved to Metal2, which leaves about 5 Ohm of wiring (181.9 Ohm and 196.7 Ohm at ss_cold with wire resistance, 177.0 Ohm and 191.5 Ohm as sign-off extracts it, capacitance only). The path to VREFN keeps only about 3 Ohm of margin, so the wiring between the macro's reference pins and this cell must stay short.
+
+Feedback DAC small pads
+   A single via on the 0.5 um NOR device's output strip left a Metal2 pad under the minimum area (M2.d), and the pad was lengthened. The schematic's estimated wire loads were removed, since LVS refuses ideal elements, and the extracted DAC now stands in every configuration.
 
 Controller in cosimulation
 --------------------------

@@ -17,7 +17,7 @@ An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts 
 
 ## Results
 
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit COMMIT (run A), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. "Model" is the real-number model with the block parameters of that corner. "Schematic" is `signoff/adc.toml`, where the integrator is its schematic without wire loads, the flip-flop and DAC are schematics with estimated wire loads, and the comparator is its extracted layout. "Extracted" is `signoff/integrator.toml` and `signoff/comparator.toml`, with the integrator and comparator extracted from their layouts and the DAC as its schematic. The margin is taken at the worst figure of the view that decides the row (extracted where there is one).
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit ebad63c (run A), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. "Model" is the real-number model with the block parameters of that corner. "Schematic" is `signoff/adc.toml`, where the integrator is its schematic without wire loads, the flip-flop and DAC are schematics with estimated wire loads, and the comparator is its extracted layout. "Extracted" is `signoff/integrator.toml` and `signoff/comparator.toml`, with the integrator and comparator extracted from their layouts and the DAC as its schematic. The margin is taken at the worst figure of the view that decides the row (extracted where there is one).
 
 | Row | Limit | Model | Schematic | Extracted | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,13 +43,13 @@ Every figure below comes from the sign-off run in `.ci/run` on a clean clone of 
 | Own LU.b and wide-line spacing count (project row) | 0 | | | 0 | both layouts | | met |
 | INL over all 256 codes, untrimmed (LSB) | at most 1 | 0.44 | | | ff_hot | 56 % | met |
 | DNL over all 256 codes (LSB) | at most 0.5 | 0.23 | | | ss_cold | 55 % | met |
-| Model against transistors, centre of code 128 (LSB) | at most 1 | AGREEMENT | | | AGREEMENT_AT | | met |
+| Model against transistors, centre of code 128 (LSB) | at most 1 | 0 | | | all three | | met |
 | Controller bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (Icarus) | | | | | met |
 | Controller flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | | | 0, 8.03, 0.105 (flow) | slow (setup), fast (hold) | | met |
 | Controller power at 40 MHz (mW, project row) | at most 0.15 | | | 0.121 (flow) | fast | 19 % | met |
 | Power of the converter and the controller (mW, goal) | at most 1.5 | | | 0.777 | tt and the flow's fast corner | 48 % | met |
 
-Run B is the schematic run of the design notes, Unity gain with low passives, hot at the low supply. The crossing figures of the other benches are listed in doc/design_notes.rst with the commands that made them. The model swept every corner's transfer curve in steps of 0.025 LSB, and its 256-code sweep (one conversion at each code centre) took 1.2 to 1.7 CPU seconds in Icarus, and the fine sweep 56 to 65 CPU seconds. The converter, its power and the model's block parameters run with the integrator schematic (pending row `integrator_in_converter`).
+Run B is the schematic run of the design notes, Unity gain with low passives, hot at the low supply. The crossing figures of the other benches are listed in doc/design_notes.rst with the commands that made them. The model swept every corner's transfer curve in steps of 0.025 LSB, and its 256-code sweep (one conversion at each code centre) took 1.2 to 1.7 CPU seconds in Icarus, and the fine sweep 56 to 65 CPU seconds. The converter, its power and the model's block parameters run with the integrator schematic (pending row `integrator_in_converter`). Outside CI, `make montecarlo` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
 
 Layouts (`make pictures`): the integrator, 84 µm by 235 µm, and the comparator, 27 µm by 20 µm.
 
