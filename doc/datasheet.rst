@@ -93,7 +93,7 @@ Conversions follow one another while RST_N is high. While RST_N is low, RST and 
    * - CLKD after CLKC (the delay stage)
      - 2.61 ns to 4.46 ns (ff_hot to ss_cold)
    * - DAC output after CLKC, rising and falling bit
-     - 2.91 ns to 5.32 ns, within 40 ps of each other at every corner
+     - 2.89 ns to 5.28 ns, within 35 ps of each other at every corner
    * - Comparator decision at 10 mV overdrive
      - 0.61 ns to 1.05 ns (extracted comparator)
 
@@ -121,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of commit ebad63c (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner, "Schematic" the converter configuration with the integrator as its schematic and the comparator as its extracted layout, and "Extracted" the integrator and comparator extracted from their layouts. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
+The figures come from the sign-off run of commit 5782559 (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner, "Schematic" the converter configuration with the integrator as its schematic and the comparator and DAC as their extracted layouts, and "Extracted" the integrator, comparator and DAC extracted from their layouts. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -233,11 +233,11 @@ The figures come from the sign-off run of commit ebad63c (run A) unless a figure
    * - DAC rising and falling delay difference (ps, project row)
      - at most 50
      -
-     - 20.6
      -
+     - 16.0
      - ff_hot
-     - 59 %
-     - met (DAC not drawn)
+     - 68 %
+     - met
    * - Code error at codes 32, 128 and 224 (LSB)
      - at most 1
      -
@@ -281,17 +281,17 @@ The figures come from the sign-off run of commit ebad63c (run A) unless a figure
    * - OTA offset, 2 mismatch samples (mV, project row)
      - within ±2.1
      -
-     - -0.64
+     - -0.28
      -
      - tt
-     - 69 %
+     - 87 %
      - met
    * - Own LU.b and wide-line spacing count (project row)
      - 0
      -
      -
      - 0
-     - both layouts
+     - all three layouts
      -
      - met
    * - INL over all 256 codes, untrimmed (LSB)
@@ -304,11 +304,11 @@ The figures come from the sign-off run of commit ebad63c (run A) unless a figure
      - met
    * - DNL over all 256 codes (LSB)
      - at most 0.5
-     - 0.23
+     - 0.25
      -
      -
      - ss_cold
-     - 55 %
+     - 50 %
      - met
    * - Model against transistors, centre of code 128 (LSB)
      - at most 1
@@ -354,7 +354,7 @@ The figures come from the sign-off run of commit ebad63c (run A) unless a figure
 Noise
 -----
 
-The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt`` within ``make datasheet`` on the sources of commit ebad63c, run C). The sensor's own 1 kΩ is left noiseless.
+The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt`` within ``make datasheet`` on the sources of commit 5782559, run C). The sensor's own 1 kΩ is left noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,7 @@ The resistors dominate, as expected of 100 kΩ input paths, and the noise is far
 Curves
 ------
 
-Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit ebad63c), and the run folder is printed under the curve.
+Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 5782559), and the run folder is printed under the curve.
 
 .. image:: transfer.png
    :alt: Transfer curve, INL and DNL of the model at tt, ss_cold and ff_hot
@@ -384,13 +384,16 @@ Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet
 .. image:: decision-time.png
    :alt: Decision time of the extracted comparator against overdrive
 
-The layouts of the integrator (84 µm by 235 µm) and the comparator (27 µm by 20 µm), drawn by ``doc/plot_layout.py`` from the GDS that ``make layout`` writes:
+The layouts of the integrator (84 µm by 235 µm), the comparator (27 µm by 20 µm) and the feedback DAC (16 µm by 24.5 µm), drawn by ``doc/plot_layout.py`` from the GDS that ``make layout`` writes:
 
 .. image:: integrator-layout.png
    :alt: Integrator layout
 
 .. image:: comparator-layout.png
    :alt: Comparator layout
+
+.. image:: feedback_dac-layout.png
+   :alt: Feedback DAC layout
 
 Model
 -----
@@ -445,12 +448,12 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - 4.46
      - 2.61
    * - DAC after CLKC, rising and falling bit (ns)
-     - 3.72, 3.69
-     - 5.32, 5.32
-     - 2.95, 2.91
+     - 3.69, 3.66
+     - 5.28, 5.28
+     - 2.92, 2.89
    * - INL, DNL (LSB)
-     - 0.31, 0.18
-     - 0.36, 0.23
+     - 0.31, 0.15
+     - 0.36, 0.25
      - 0.44, 0.15
 
 A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``, and
@@ -459,4 +462,4 @@ A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``,
 
    vvp -n build/model/sweep.vvp +params=PARAMETERS +inputs=INPUTS +codes=CODES
 
-converts each differential input of INPUTS (one value in volts a line) and writes the input and its code to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres takes 1.2 to 1.7 CPU seconds.
+converts each differential input of INPUTS (one value in volts a line) and writes the input and its code to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres takes 1.3 to 1.4 CPU seconds.

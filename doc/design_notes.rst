@@ -249,4 +249,4 @@ Extracted conversions
    With the extracted integrator in the converter, one tt conversion was still running after 26 CPU minutes, against 328 CPU seconds on the schematic. Magic writes every finger of the layout as its own device, so the integrator has 363 MOS instances against 44 in the schematic, and PSP evaluations dominate the transient. Merging the parallel fingers back into one instance each gave the same operating point, but a 23-finger PMOS had 133 fF of drain capacitance merged against 161 fF finger by finger, so the merged netlist was not used. The converter benches therefore still simulate the integrator schematic, and its rows on the extracted layout are judged in ``signoff/integrator.toml``.
 
 
-A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them. The whole ``.ci/run`` on a clean clone of commit 774b7c4 took 1,536 s on 8 cores, of which the converter's spec group took 1,054 s and the integrator's 424 s.
+A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them. The whole ``.ci/run`` on a clean clone of commit 774b7c4 took 1,536 s on 8 cores, of which the converter's spec group took 1,054 s and the integrator's 424 s. With the model, agreement, controller and flow benches added and the DAC drawn, it took 2,111 s on a clean clone of commit 5782559 (converter spec group 1,336 s, integrator 576 s). The three agreement conversions add about as much as the three typical ones, so the run now exceeds the 30 minutes aimed at by about 5 minutes.

@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - high
      - The CPU budget had no basis, and a chain of kit delay cells would dominate the time step.
      - One delay stage for CLKD (an rppd and cap_cmim RC into a kit buffer). CPU time a cycle is measured on a transistor conversion and recorded in the README.
-     - Measured: 1.24 CPU seconds a cycle for a 264-cycle conversion at tt run alone, and 1,536 s of wall time for the whole ``.ci/run`` on 8 cores (clean clone of commit 774b7c4, with the extracted comparator in the converter and the integrator's own configuration). The transistor runs add up to about 6,700 CPU seconds, about an hour on 2 cores.
+     - Measured: 1.24 CPU seconds a cycle for a 264-cycle conversion at tt run alone, and 2,111 s of wall time for the whole ``.ci/run`` on 8 cores (clean clone of commit 5782559, with the model, agreement, controller and flow benches, and the integrator's own rows on its extracted layout). The transistor conversions dominate: the converter's spec group took 1,336 s of it.
    * - R4
      - medium
      - A bench that holds RST_N low for long clears an ``.ic`` preset before phase 0, so the repeat rows pass without the case that they state.

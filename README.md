@@ -17,7 +17,7 @@ An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts 
 
 ## Results
 
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit ebad63c (run A), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. "Model" is the real-number model with the block parameters of that corner. "Schematic" is `signoff/adc.toml`, where the integrator is its schematic without wire loads, the flip-flop and DAC are schematics with estimated wire loads, and the comparator is its extracted layout. "Extracted" is `signoff/integrator.toml` and `signoff/comparator.toml`, with the integrator and comparator extracted from their layouts and the DAC as its schematic. The margin is taken at the worst figure of the view that decides the row (extracted where there is one).
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit 5782559 (run A), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. "Model" is the real-number model with the block parameters of that corner. "Schematic" is `signoff/adc.toml`, where the integrator is its schematic without wire loads, the flip-flop a schematic with estimated wire loads, and the comparator and DAC their extracted layouts. "Extracted" is `signoff/integrator.toml` and `signoff/comparator.toml`, with the integrator, comparator and DAC extracted from their layouts. The margin is taken at the worst figure of the view that decides the row (extracted where there is one).
 
 | Row | Limit | Model | Schematic | Extracted | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,27 +33,27 @@ Every figure below comes from the sign-off run in `.ci/run` on a clean clone of 
 | Start-up, output common mode within 20 mV (ns) | at most 1000 | | 303.0 | 328.4 | ff_hot | 67 % | met |
 | Comparator decision at 10 mV overdrive (ns) | at most 2 | | | 1.05 | ss_cold | 48 % | met |
 | Reset switch on-resistance (Ohm, project row) | at most 2000 | | 1290.6 | 1318.1 | ss, low passives | 34 % | met |
-| DAC rising and falling delay difference (ps, project row) | at most 50 | | 20.6 | | ff_hot | 59 % | met (DAC not drawn) |
+| DAC rising and falling delay difference (ps, project row) | at most 50 | | | 16.0 | ff_hot | 68 % | met |
 | Code error at codes 32, 128 and 224 (LSB) | at most 1 | | 0 | | tt | | met |
 | Power, supply and references, 40 MHz (mW) | at most 1.5 | | 0.656 | | tt | 56 % | met |
 | Code error, preset then repeat, 2 mismatch samples (LSB) | at most 2 | | 1 | | ss_cold | 50 % | met |
 | Difference of the two codes (LSB) | 0 | | 0 | | all | | met |
 | Code error at 80 MHz (LSB, stretch) | at most 2 | | 0 | | all | | stretch |
-| OTA offset, 2 mismatch samples (mV, project row) | within ±2.1 | | -0.64 | | tt | 69 % | met |
-| Own LU.b and wide-line spacing count (project row) | 0 | | | 0 | both layouts | | met |
+| OTA offset, 2 mismatch samples (mV, project row) | within ±2.1 | | -0.28 | | tt | 87 % | met |
+| Own LU.b and wide-line spacing count (project row) | 0 | | | 0 | all three layouts | | met |
 | INL over all 256 codes, untrimmed (LSB) | at most 1 | 0.44 | | | ff_hot | 56 % | met |
-| DNL over all 256 codes (LSB) | at most 0.5 | 0.23 | | | ss_cold | 55 % | met |
+| DNL over all 256 codes (LSB) | at most 0.5 | 0.25 | | | ss_cold | 50 % | met |
 | Model against transistors, centre of code 128 (LSB) | at most 1 | 0 | | | all three | | met |
 | Controller bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (Icarus) | | | | | met |
 | Controller flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | | | 0, 8.03, 0.105 (flow) | slow (setup), fast (hold) | | met |
 | Controller power at 40 MHz (mW, project row) | at most 0.15 | | | 0.121 (flow) | fast | 19 % | met |
 | Power of the converter and the controller (mW, goal) | at most 1.5 | | | 0.777 | tt and the flow's fast corner | 48 % | met |
 
-Run B is the schematic run of the design notes, Unity gain with low passives, hot at the low supply. The crossing figures of the other benches are listed in doc/design_notes.rst with the commands that made them. The model swept every corner's transfer curve in steps of 0.025 LSB, and its 256-code sweep (one conversion at each code centre) took 1.2 to 1.7 CPU seconds in Icarus, and the fine sweep 56 to 65 CPU seconds. The converter, its power and the model's block parameters run with the integrator schematic (pending row `integrator_in_converter`). Outside CI, `make montecarlo` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
+Run B is the schematic run of the design notes, Unity gain with low passives, hot at the low supply. The crossing figures of the other benches are listed in doc/design_notes.rst with the commands that made them. The model swept every corner's transfer curve in steps of 0.025 LSB, and its 256-code sweep (one conversion at each code centre) took 1.3 to 1.4 CPU seconds in Icarus, and the fine sweep 51 to 65 CPU seconds. The converter, its power and the model's block parameters run with the integrator schematic (pending row `integrator_in_converter`). Outside CI, `make montecarlo` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
 
-Layouts (`make pictures`): the integrator, 84 µm by 235 µm, and the comparator, 27 µm by 20 µm.
+Layouts (`make pictures`): the integrator, 84 µm by 235 µm, the comparator, 27 µm by 20 µm, and the feedback DAC, 16 µm by 24.5 µm.
 
-![integrator layout](doc/integrator-layout.png) ![comparator layout](doc/comparator-layout.png)
+![integrator layout](doc/integrator-layout.png) ![comparator layout](doc/comparator-layout.png) ![feedback DAC layout](doc/feedback_dac-layout.png)
 
 ## Use
 
@@ -66,7 +66,7 @@ make test    # unit tests of the measurements, then signoff run on each configur
 
 Longer runs outside CI are make targets: `make crossings` (the short benches at the supply, temperature and passive crossings), `make montecarlo` (30 offset samples and 10 repeat runs at tt), `make datasheet` (the curves and the noise estimate of doc/datasheet.rst), `make layout-rules` and `make pictures` (the layout PNGs in doc/). The model runs alone in seconds, as doc/datasheet.rst describes under Model.
 
-`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit 774b7c4 with an empty HOME it took 1,536 s (25.6 minutes) on 8 cores. The converter's spec group of `signoff/adc.toml` takes 1,054 s of that, most of it the transistor conversions (three codes, the preset-then-repeat pair with two mismatch samples and the 80 MHz codes at three corners); the integrator's benches take 424 s.
+`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit 5782559 with an empty HOME it took 2,111 s (35.2 minutes) on 8 cores, over the 30 minutes aimed at. The converter's spec group of `signoff/adc.toml` takes 1,336 s of that, most of it the transistor conversions (three codes at tt, the preset-then-repeat pair with two mismatch samples, the 80 MHz codes and the agreement conversion at three corners), and the integrator's extracted benches take 576 s. The model's sweeps add about a minute a corner.
 
 | Folder | Contents |
 |---|---|
