@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from measure import conversion, model_run
-from measure.model_bench import centre
+from measure.model_bench import centre, extract_parameters
 
 ROOT = model_run.ROOT
 CODE = 128
@@ -54,21 +54,18 @@ def main():
     deck = transistor_deck(transistor, CODE)
 
     # the long transistor run and the block parameters side by side
-    log = open(transistor / "run.log", "w")
-    spice = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT, cwd=transistor)
-    params_run = subprocess.run([sys.executable, "-m", "measure.model_params", str(folder / "params.txt")], capture_output=True, text=True)
-    (folder / "params.log").write_text(params_run.stdout + params_run.stderr)
-    status = spice.wait()
-    log.close()
-    if params_run.returncode != 0:
-        raise model_run.ModelError(f"block parameters failed: {(params_run.stdout + params_run.stderr).strip()[-500:]}")
+    with open(transistor / "run.log", "w") as log:
+        spice = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT, cwd=transistor)
+        try:
+            params = extract_parameters(folder)
+        finally:
+            status = spice.wait()
     if status != 0:
         raise model_run.ModelError(f"the transistor conversion failed, see {log.name}")
-    print(params_run.stdout.strip())
 
     lines = dict(line.split(" = ") for line in conversion.figures(transistor))
     transistor_code = int(lines["code"])
-    codes, _ = model_run.run(folder / "params.txt", [centre(CODE)], folder, "agreement")
+    codes, _ = model_run.run(params, [centre(CODE)], folder, "agreement")
     print(f"transistor_code = {transistor_code}")
     print(f"model_code = {codes[0]}")
     print(f"code_difference_lsb = {abs(codes[0] - transistor_code)}")

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy
 
+from measure.linearity import LSB_V
+
 CONVERSION_S = 256 * 25e-9
-LSB_V = 1.0 / 256
 
 
 class MeasurementError(Exception):
