@@ -4,11 +4,12 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := build/gds/integrator.gds build/gds/comparator.gds build/gds/feedback_dac.gds
+MERGED := build/extracted/integrator_merged.spice
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tools rtl model layout sim test pytest signoff layout-rules pictures datasheet crossings montecarlo clean
+.PHONY: all tools rtl model layout extraction sim test pytest signoff layout-rules pictures datasheet crossings montecarlo clean
 
-all: tools rtl model layout
+all: tools rtl model layout extraction
 
 tools:
 	@for tool in ngspice iverilog vvp signoff patch; do \
@@ -37,6 +38,15 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py | $(PYTHON)
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
+
+# magic's extraction with its parallel fingers merged, the integrator that the converter simulates
+extraction: $(MERGED)
+
+build/extracted/integrator.spice: build/gds/integrator.gds circuits/integrator.sp circuits/ota.sp
+	signoff extract signoff/integrator.toml integrator
+
+$(MERGED): build/extracted/integrator.spice measure/merge_fingers.py | $(PYTHON)
+	$(PYTHON) -m measure.merge_fingers $< $@
 
 $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)

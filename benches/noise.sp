@@ -34,6 +34,9 @@ xdut vinp vinn dacp dacn outp outn outp outn rst rstb vrefp vrefn ibias vdd 0 in
 vclk clk 0 0
 xcmp outp outn clk q qb vdd 0 comparator
 
+* ngspice has no noise analysis under klu, which the converter's configuration selects
+.options sparse
+
 .control
 set wr_singlescale
 set wr_vecnames

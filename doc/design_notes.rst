@@ -138,7 +138,7 @@ The short benches ran once at the crossings that the locked corners miss, on the
      - 52.6
      - not read
      - 1,318
-     - not finished
+     - 304.2 (see Start-up with low passives)
    * - ff, high passives
      - 227.6
      - 59.6
@@ -148,7 +148,7 @@ The short benches ran once at the crossings that the locked corners miss, on the
      - 380
      - 350
 
-The DAC edge difference stays within 20.4 ps at the first four crossings. Two misses were found and are kept as rows of ``signoff/integrator.toml``: the OTA gain hot at 1.08 V (see Folded-cascode headroom at 1.08 V) and the unity gain with low passives, ss transistors, 1.08 V and 125 C, which is 189.7 MHz, because the low Cint lowers the feedback factor against the input-pair capacitance. That second case stays missed after three recorded attempts (see Unity gain with low passives, hot at the low supply). The comparator and DAC benches at the two passive corners and the start-up at the low one were stopped before they printed, and the 80 MHz conversion at ss, 1.08 V and 125 C (R5) was stopped unfinished, so neither is recorded.
+The DAC edge difference stays within 20.4 ps at the first four crossings. Two misses were found and are kept as rows of ``signoff/integrator.toml``: the OTA gain hot at 1.08 V (see Folded-cascode headroom at 1.08 V) and the unity gain with low passives, ss transistors, 1.08 V and 125 C, which is 189.7 MHz, because the low Cint lowers the feedback factor against the input-pair capacitance. That second case stays missed after three recorded attempts (see Unity gain with low passives, hot at the low supply). The comparator and DAC benches at the two passive corners were stopped before they printed, and the 80 MHz conversion at ss, 1.08 V and 125 C (R5) was stopped unfinished, so neither is recorded.
 
 Mismatch
 --------
@@ -246,7 +246,57 @@ Simulation time
 ---------------
 
 Extracted conversions
-   With the extracted integrator in the converter, one tt conversion was still running after 26 CPU minutes, against 328 CPU seconds on the schematic. Magic writes every finger of the layout as its own device, so the integrator has 363 MOS instances against 44 in the schematic, and PSP evaluations dominate the transient. Merging the parallel fingers back into one instance each gave the same operating point, but a 23-finger PMOS had 133 fF of drain capacitance merged against 161 fF finger by finger, so the merged netlist was not used. The converter benches therefore still simulate the integrator schematic, and its rows on the extracted layout are judged in ``signoff/integrator.toml``.
+   With Magic's extraction of the integrator in the converter, one tt conversion was still running after 26 CPU minutes, against 328 CPU seconds on the schematic. Magic writes every finger as its own device (367 against 43 in the schematic), and its 1,348 capacitors couple the nets to each other. A first merge of the parallel fingers into one device each lost 28 fF of drain capacitance on a folding node, because the kit's MOS subcircuit computes the junctions from ng when as, ad, ps and pd are not given.
 
+   ``measure/merge_fingers.py`` now writes Magic's netlist again with every set of parallel fingers of one width and length as one device with m set to the finger count. Each keeps the drawn finger width, and the fingers' junction areas and perimeters are shared out evenly, so the sums stay exact. Every capacitor of Magic's is kept, parallel ones added. A device of ng fingers with the summed width was not used, because the kit divides the fringe capacitance by ng. ``make extraction`` writes ``build/extracted/integrator_merged.spice``, which ``signoff/adc.toml`` gives as the integrator's extracted netlist, and the script stops if any net's capacitance, junction area or junction perimeter moves by more than 2 %. On the present layout none moves.
+
+   The merge alone was not enough. A tt conversion at code 128 still took 1,095 s, 3.4 times the 317 s of the schematic in the same session, with the same number of time points. A 1.5 us cut of that conversion took 68 s on the schematic, 237 s merged, 76 s merged with every coupling capacitor moved to ground and 78 s with no capacitor at all, so the coupling capacitors, not the transistors, set the cost of each step under ngspice's default sparse solver. KLU (``klu`` in the options of ``signoff/adc.toml`` and ``signoff/integrator.toml``) takes the same cut with every capacitor in 90 s, and Magic's unmerged netlist in 204 s, so both changes are needed. A whole tt conversion on the merged netlist under KLU takes 344 s, 1.05 times the 328 CPU seconds of the schematic (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=128``, wall time with the core to itself). The codes and power do not move with the solver:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sparse solver, code and power
+        - KLU, code and power
+      * - tt
+        - 128, 0.66645 mW
+        - 128, 0.66645 mW
+      * - ss_cold
+        - 128, 0.55819 mW
+        - 128, 0.55819 mW
+      * - ff_hot
+        - 128, 0.81187 mW
+        - 128, 0.81187 mW
+
+   The merged netlist gives the loop and gain figures of Magic's to every printed digit at tt, ss_cold and ff_hot (``signoff sim signoff/adc.toml loop gain --corner tt,ss_cold,ff_hot --samples 0`` against ``signoff sim signoff/integrator.toml loop gain`` at the same corners), as it should, since m copies of one finger are the fingers themselves. Magic's netlist gives the same figures under either solver.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, Magic's netlist and merged
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Loop unity gain (MHz)
+        - 275.1
+        - 320.7
+        - 216.6
+      * - Loop phase margin (deg)
+        - 57.89
+        - 56.84
+        - 61.20
+      * - CMFB phase margin (deg)
+        - 72.22
+        - 78.39
+        - 58.75
+      * - OTA gain at 0 and +-0.30 V (dB)
+        - 54.38
+        - 52.75
+        - 52.71
+
+   The noise bench keeps the sparse solver, because ngspice has no noise analysis under KLU.
+
+Start-up with low passives
+   The start-up row at ss with low passives (1.08 V, -40 C) was taken off the extracted integrator's corners after its transient had not finished in 90 minutes of a sign-off run. The cause was the solver, not the circuit. That bench then simulated the feedback DAC schematic, whose internal nodes carried little or no capacitance, and its operating point at zero supply took 1,014 iterations with six singular-matrix warnings, against 117 and one with the extracted DAC. Over the first 60 ns both the old and the present deck took 308 time points and about 930 iterations, but the sparse solver spent 64 s factoring and 7.9 s reordering in the old one against 11 s and 0.5 s with the extracted DAC (``rusage all`` on copies of both decks, sources of commit b524c1d and of this change). With the extracted DAC the whole 3 us took 514 s under the sparse solver and 150 s under KLU, and settled in 304.2 ns. The row holds again at every corner of ``signoff/integrator.toml``: 287.6 ns at tt, 320.7 ns at ss_cold, 328.4 ns at ff_hot and 304.2 ns at ss with low passives (``signoff run signoff/integrator.toml``).
 
 A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them. The whole ``.ci/run`` on a clean clone of commit 774b7c4 took 1,536 s on 8 cores, of which the converter's spec group took 1,054 s and the integrator's 424 s. With the model, agreement, controller and flow benches added and the DAC drawn, it took 2,111 s on a clean clone of commit 5782559 (converter spec group 1,336 s, integrator 576 s). The three agreement conversions add about as much as the three typical ones, so the run now exceeds the 30 minutes aimed at by about 5 minutes.

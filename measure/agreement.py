@@ -11,7 +11,7 @@ from measure import conversion, model_run
 from measure.model_bench import centre, extract_parameters
 
 ROOT = model_run.ROOT
-CODE = 128
+MID_SCALE = 128
 
 
 def flatten(path):
@@ -47,11 +47,24 @@ def transistor_deck(folder, code):
     return path
 
 
+def input_code(environment):
+    """The code whose centre is converted: the row's input_code, else mid-scale."""
+    text = environment.get("SIGNOFF_INPUT_CODE", str(MID_SCALE))
+    try:
+        value = float(text)
+    except ValueError:
+        raise model_run.ModelError(f"input_code {text!r} is not a number") from None
+    if value != int(value) or not 0 <= value <= 255:
+        raise model_run.ModelError(f"input_code {text!r} is not a code from 0 to 255")
+    return int(value)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    code = input_code(os.environ)
     transistor = folder / "transistor"
     transistor.mkdir(exist_ok=True)
-    deck = transistor_deck(transistor, CODE)
+    deck = transistor_deck(transistor, code)
 
     # the long transistor run and the block parameters side by side
     with open(transistor / "run.log", "w") as log:
@@ -65,7 +78,7 @@ def main():
 
     lines = dict(line.split(" = ") for line in conversion.figures(transistor))
     transistor_code = int(lines["code"])
-    codes, _ = model_run.run(params, [centre(CODE)], folder, "agreement")
+    codes, _ = model_run.run(params, [centre(code)], folder, "agreement")
     print(f"transistor_code = {transistor_code}")
     print(f"model_code = {codes[0]}")
     print(f"code_difference_lsb = {abs(codes[0] - transistor_code)}")

@@ -48,7 +48,8 @@ def resistor_share(path):
 
     # the totals are rms voltages, and each device's own total sits on a line without spaces in its name
     total = re.search(r"(?m)^onoise_total\s*=\s*(\S+)", text)
-    devices = re.findall(r"(?m)^onoise_total_n\.xdut\.(?:xota\.)?xr\w+\.nr1\s*=\s*(\S+)", text)
+    # the kit's resistor element nr1, at any depth of the integrator, schematic or extracted
+    devices = re.findall(r"(?m)^onoise_total_n\.xdut\.(?:\w+\.)+nr1\s*=\s*(\S+)", text)
     if not total or not devices or float(total.group(1)) <= 0:
         raise MeasurementError(f"{path} gives no total or no resistor of the integrator")
     return sum(float(value) ** 2 for value in devices) / float(total.group(1)) ** 2

@@ -100,3 +100,12 @@ def test_deck_is_flattened_with_the_root(tmp_path):
     with pytest.raises(FileNotFoundError):
         agreement.flatten(tmp_path / "absent.sp")
     assert shutil.which("ngspice") is not None
+
+
+def test_agreement_code_comes_from_the_row_or_sits_at_mid_scale():
+    assert agreement.input_code({}) == 128
+    assert agreement.input_code({"SIGNOFF_INPUT_CODE": "16"}) == 16
+    assert agreement.input_code({"SIGNOFF_INPUT_CODE": "240.0"}) == 240
+    for text in ("", "sixteen", "16.5", "256", "-1"):
+        with pytest.raises(model_run.ModelError, match="input_code"):
+            agreement.input_code({"SIGNOFF_INPUT_CODE": text})

@@ -32,6 +32,15 @@ def test_share_counts_power_of_the_integrator_resistors_only(tmp_path):
         "onoise_total_n.xcmp.xr1.nr1 = 1.0e-05\n"
     )
     assert noise.resistor_share(totals) == pytest.approx(0.36)
+    extracted = tmp_path / "extracted.txt"
+    extracted.write_text(
+        "onoise_total = 5.0e-05\n"
+        "onoise_total_n.xdut.x9.nr1 = 2.0e-05\n"
+        "onoise_total_n.xdut.x9.nr1_body thermal noise = 1.9e-05\n"
+        "onoise_total_n.xdut.xmerged3.nsg13_lv_nmos = 4.0e-05\n"
+        "onoise_total_n.xdut.x12.nr1 = 1.0e-05\n"
+    )
+    assert noise.resistor_share(extracted) == pytest.approx(0.2)
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
