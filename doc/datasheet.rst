@@ -121,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of commit 5782559 (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner, "Schematic" the converter configuration with the integrator as its schematic and the comparator and DAC as their extracted layouts, and "Extracted" the integrator, comparator and DAC extracted from their layouts. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
+The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit 1bd7001 (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner. "Converter" is the converter configuration, where the integrator, the comparator and the DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged) and the flip-flop is a schematic with estimated wire loads. "Block" is each drawn block alone, extracted by Magic finger by finger, and the integrator's corners there include ss with low passives. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) on the integrator schematic, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch). Neither has been run again with the drawn integrator in the converter.
 
 .. list-table::
    :header-rows: 1
@@ -129,15 +129,15 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Row
      - Limit
      - Model
-     - Schematic
-     - Extracted
+     - Converter
+     - Block
      - Worst at
      - Margin
      - Status
    * - Loop unity-gain frequency (MHz)
      - at least 200
      -
-     - 257.1
+     - 216.6
      - 216.6
      - ff_hot
      - 8 %
@@ -145,16 +145,16 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Loop phase margin (deg)
      - at least 55
      -
-     - 55.2
-     - 56.8
+     - 56.84
+     - 56.84
      - ss_cold
      - 3 %
      - met
    * - CMFB loop phase margin (deg)
      - at least 45
      -
-     - 57.5
-     - 58.8
+     - 58.75
+     - 58.75
      - ff_hot
      - 31 %
      - met
@@ -185,8 +185,8 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row)
      - at least 200
      -
-     - 225.2 (run B)
-     - 189.7
+     -
+     - 189.7 (225.2 on the schematic, run B)
      - ss, low passives
      - -5 %
      - missed after three attempts, pending
@@ -209,7 +209,7 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Start-up, output common mode within 20 mV (ns)
      - at most 1000
      -
-     - 303.0
+     - 328.4
      - 328.4
      - ff_hot
      - 67 %
@@ -217,7 +217,7 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Comparator decision at 10 mV overdrive (ns)
      - at most 2
      -
-     -
+     - 1.04
      - 1.05
      - ss_cold
      - 48 %
@@ -225,7 +225,7 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Reset switch on-resistance (Ohm, project row)
      - at most 2000
      -
-     - 1290.6
+     - 1290.7
      - 1318.1
      - ss, low passives
      - 34 %
@@ -233,8 +233,8 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - DAC rising and falling delay difference (ps, project row)
      - at most 50
      -
-     -
      - 16.0
+     -
      - ff_hot
      - 68 %
      - met
@@ -249,25 +249,25 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Power, supply and references, 40 MHz (mW)
      - at most 1.5
      -
-     - 0.656
+     - 0.666
      -
-     - tt
+     - tt, code 128
      - 56 %
      - met
    * - Code error, preset then repeat, 2 mismatch samples (LSB)
      - at most 2
      -
-     - 1
+     - 0
      -
-     - ss_cold
-     - 50 %
+     - all three
+     -
      - met
    * - Difference of the two codes (LSB)
      - 0
      -
      - 0
      -
-     - all
+     - all three
      -
      - met
    * - Code error at 80 MHz (LSB, stretch)
@@ -275,16 +275,16 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
      -
      - 0
      -
-     - all
+     - all three
      -
      - stretch
    * - OTA offset, 2 mismatch samples (mV, project row)
      - within ±2.1
      -
-     - -0.28
+     - -0.72
      -
      - tt
-     - 87 %
+     - 66 %
      - met
    * - Own LU.b and wide-line spacing count (project row)
      - 0
@@ -313,9 +313,17 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
    * - Model against transistors, centre of code 128 (LSB)
      - at most 1
      - 0
-     -
+     - 0
      -
      - all three
+     -
+     - met
+   * - Model against transistors, centres of codes 16 and 240 (LSB, project row)
+     - at most 1
+     - 0
+     - 0
+     -
+     - ss_cold and ff_hot
      -
      - met
    * - Controller bench failures, unknown outputs after reset
@@ -346,7 +354,7 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
      - at most 1.5
      -
      -
-     - 0.777
+     - 0.787
      - tt and the flow's fast corner
      - 48 %
      - met
@@ -354,7 +362,7 @@ The figures come from the sign-off run of commit 5782559 (run A) unless a figure
 Noise
 -----
 
-The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt`` within ``make datasheet`` on the sources of commit 5782559, run C). The sensor's own 1 kΩ is left noiseless.
+The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt`` within ``make datasheet`` on the sources of commit 1bd7001, run C, with the drawn integrator through its merged extraction and the sparse solver). The sensor's own 1 kΩ is left noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +381,7 @@ The resistors dominate, as expected of 100 kΩ input paths, and the noise is far
 Curves
 ------
 
-Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 5782559), and the run folder is printed under the curve.
+Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 1bd7001), and the run folder is printed under the curve.
 
 .. image:: transfer.png
    :alt: Transfer curve, INL and DNL of the model at tt, ss_cold and ff_hot
@@ -406,7 +414,7 @@ Model
 
 with the OTA gain A interpolated in dB between the gains measured at -0.3, 0 and +0.3 V of output, w the loop's unity gain, RC = (Rs + Rin) Cint, ratio = (Rdac + Ron) / (Rs + Rin), vos the OTA offset and vdac = -0.5 V for a one. Between two events the inputs are constant and the state is stepped exactly with the two roots of the equation. The comparator decides y against its offset on each rising CLK edge, after its decision time, the flip-flop takes the held decision on CLKD, and the DAC switches after the measured rising or falling delay from the clock. RST holds y at zero, and FORCE holds the DAC in the one state through the same drivers.
 
-The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks (``measure/model_params.py``) and sweeps the model over the whole range in steps of 0.025 LSB. Run A gave:
+The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks, with the integrator drawn (``measure/model_params.py``), and sweeps the model over the whole range in steps of 0.025 LSB. Run A gave:
 
 .. list-table::
    :header-rows: 1
@@ -416,23 +424,23 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - ss_cold
      - ff_hot
    * - OTA gain at -0.3, 0 and +0.3 V (dB)
-     - 54.7, 55.3, 54.7
-     - 53.1, 54.3, 53.0
-     - 52.7, 53.3, 52.7
+     - 54.4, 55.0, 54.4
+     - 52.8, 54.0, 52.7
+     - 52.7, 53.4, 52.7
    * - OTA offset (mV)
      - 0.001
      - 0.001
      - 0.002
    * - Loop unity gain (MHz)
-     - 326.9
-     - 381.4
-     - 257.1
+     - 275.1
+     - 320.7
+     - 216.6
    * - (Rs + Rin) Cint (ns)
-     - 101.3
-     - 121.2
-     - 83.9
+     - 101.8
+     - 121.9
+     - 84.3
    * - (Rdac + Ron) / (Rs + Rin)
-     - 0.9984
+     - 0.9983
      - 0.9980
      - 0.9978
    * - Comparator offset (mV)
@@ -452,7 +460,7 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - 5.28, 5.28
      - 2.92, 2.89
    * - INL, DNL (LSB)
-     - 0.31, 0.15
+     - 0.31, 0.18
      - 0.36, 0.25
      - 0.44, 0.15
 
@@ -462,4 +470,4 @@ A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``,
 
    vvp -n build/model/sweep.vvp +params=PARAMETERS +inputs=INPUTS +codes=CODES
 
-converts each differential input of INPUTS (one value in volts a line) and writes the input and its code to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres takes 1.3 to 1.4 CPU seconds.
+converts each differential input of INPUTS (one value in volts a line) and writes the input and its code to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres took 0.7 to 1.1 CPU seconds in run A.

@@ -224,6 +224,9 @@ Model and its parameters
 Integrator time constant under a leak
    The first parameter deck took (Rs + Rin) Cint from the magnitude of the integrator's response at 500 kHz and required its phase within 5 deg of -90 deg. With the folding-width fault planted, the OTA gain fell to 30.9 dB at tt, the leak pole moved to about 80 kHz, the phase read -80.8 deg, and the model bench stopped instead of reporting the INL that the fault causes (``signoff sim signoff/adc.toml model --corner tt`` on a patched copy). The deck now takes the imaginary part of 1/H, which is the slope term of the model's equation whatever the leak, and removes the gain and bandwidth terms with the measured gain and unity gain. The phase check allows 45 deg. With the fault the bench then reads 1.74 LSB of INL at tt.
 
+Folding-width fault on the drawn integrator
+   Once the converter simulates the drawn integrator, a slip planted in the OTA schematic alone no longer reaches the converter, which simulates the layout's extraction, and the schematic no longer matches the layout. The folding-width patch now changes the layout script as well, and the fault's build remakes the layout and the merged extraction (``make layout extraction``). In run A of the README it gave OTA gains of 31.8 dB, 35.5 dB and 27.2 dB and an INL of 1.59 LSB, 1.09 LSB and 2.89 LSB at tt, ss_cold and ff_hot, against 0.31 LSB to 0.44 LSB without it.
+
 Comparator offset from a ramp
    A 10 us differential ramp at the comparator's input took 4 minutes of transient at one corner. The offset is now found by an 11-step bisection over ±40 mV of two inputs at once, one decided after a full-scale one and one after a full-scale zero, down to 0.04 mV. At tt both trip points read 0.33 mV, so no hysteresis was seen.
 
@@ -299,4 +302,4 @@ Extracted conversions
 Start-up with low passives
    The start-up row at ss with low passives (1.08 V, -40 C) was taken off the extracted integrator's corners after its transient had not finished in 90 minutes of a sign-off run. The cause was the solver, not the circuit. That bench then simulated the feedback DAC schematic, whose internal nodes carried little or no capacitance, and its operating point at zero supply took 1,014 iterations with six singular-matrix warnings, against 117 and one with the extracted DAC. Over the first 60 ns both the old and the present deck took 308 time points and about 930 iterations, but the sparse solver spent 64 s factoring and 7.9 s reordering in the old one against 11 s and 0.5 s with the extracted DAC (``rusage all`` on copies of both decks, sources of commit b524c1d and of this change). With the extracted DAC the whole 3 us took 514 s under the sparse solver and 150 s under KLU, and settled in 304.2 ns. The row holds again at every corner of ``signoff/integrator.toml``: 287.6 ns at tt, 320.7 ns at ss_cold, 328.4 ns at ff_hot and 304.2 ns at ss with low passives (``signoff run signoff/integrator.toml``).
 
-A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In a whole ``signoff run`` on 8 cores, with other runs beside it, one conversion took about 390 s of wall time, one repeat run (524 cycles) about 700 s and one 80 MHz run about 345 s. The transistor runs of the sign-off add up to about 6,700 CPU seconds, so a 2-core machine needs about an hour for them. The whole ``.ci/run`` on a clean clone of commit 774b7c4 took 1,536 s on 8 cores, of which the converter's spec group took 1,054 s and the integrator's 424 s. With the model, agreement, controller and flow benches added and the DAC drawn, it took 2,111 s on a clean clone of commit 5782559 (converter spec group 1,336 s, integrator 576 s). The three agreement conversions add about as much as the three typical ones, so the run now exceeds the 30 minutes aimed at by about 5 minutes.
+A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own with the integrator schematic (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle, and 344 s with the drawn integrator through its merged extraction under KLU. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In the whole ``.ci/run`` on a clean clone of commit 1bd7001 (8 cores), one typical conversion took 281 s to 324 s of wall time, one repeat run (524 cycles) 616 s to 693 s, one 80 MHz run 349 s to 378 s and one agreement run, with its block parameters beside it, 315 s to 403 s. These add up to about 8,500 s, so a 2-core machine needs about 75 minutes for them. The whole run took 1,644 s, of which the converter's spec group took 1,297 s and the integrator's configuration about 200 s. With the integrator schematic and three agreement conversions it had taken 2,111 s on commit 5782559, when the sparse solver also ran the integrator's own benches on Magic's netlist.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. Each finding is listed below with the test or run that covers it.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. A reading of the drawn core gave W3, and a review of the plan's later changes X3. Each finding is listed below with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - high
      - The CPU budget had no basis, and a chain of kit delay cells would dominate the time step.
      - One delay stage for CLKD (an rppd and cap_cmim RC into a kit buffer). CPU time a cycle is measured on a transistor conversion and recorded in the README.
-     - Measured: 1.24 CPU seconds a cycle for a 264-cycle conversion at tt run alone, and 2,111 s of wall time for the whole ``.ci/run`` on 8 cores (clean clone of commit 5782559, with the model, agreement, controller and flow benches, and the integrator's own rows on its extracted layout). The transistor conversions dominate: the converter's spec group took 1,336 s of it.
+     - Measured: 1.24 CPU seconds a cycle for a 264-cycle conversion at tt run alone on the schematic, and 1.30 (344 s) with the drawn integrator through its merged extraction under KLU. The whole ``.ci/run`` on 8 cores took 1,644 s on a clean clone of commit 1bd7001, with the drawn integrator in every converter run and seven agreement conversions. The transistor conversions dominate: the converter's spec group took 1,297 s of it.
    * - R4
      - medium
      - A bench that holds RST_N low for long clears an ``.ic`` preset before phase 0, so the repeat rows pass without the case that they state.
@@ -87,3 +87,13 @@ The architecture was reviewed before design work by reviewers who had only the s
      - Moving the output common mode away from the 0.6 V of the plan puts a fixed 62 mV across each integrating capacitor and moves the comparator's input common mode.
      - The summing nodes stay at 0.6 V, set by the resistors. The comparator benches now drive it at 0.5375 V, the reset switch is measured at the new level, and the repeat bench presets its outputs about 0.5375 V, since a preset at 0.6 V gave the two conversions different reset residues.
      - ``comparator_decision``, ``reset_switch_resistance``, the conversion rows.
+   * - W3
+     - medium
+     - The agreement bench compared one conversion at mid-scale, where the resistor ratio, (Rs + Rin) Cint and the OTA gain have no effect. In the model, an OTA gain of 20 dB moves codes 252 and 30 by four codes and leaves code 128 where it is, and a DAC path 2 % long moves codes 248 and 8 by two (``tests/test_model.py``). A model wrong in any of these terms still agreed.
+     - Code 128 stays at every corner, where the difference of the rising and falling DAC edges acts most, and codes 16 and 240 are converted at ss_cold and ff_hot, where the terms that make the model's INL are largest. The bench takes the code from the row's ``input_code`` and converts mid-scale without one.
+     - ``model_agreement`` (code 128, every corner) and the project row ``model_agreement_ends`` (codes 16 and 240 at ss_cold and ff_hot), both on the converter with the drawn integrator, comparator and DAC.
+   * - X3
+     - medium
+     - Nine agreement conversions and the drawn integrator at 1.5 times the schematic's CPU would make about 7,100 transistor cycles, over the 30-minute aim on eight cores and about 110 CPU minutes on two.
+     - Mid-scale at every corner and the two end codes at ss_cold and ff_hot only, seven agreement conversions. The drawn integrator is simulated through Magic's netlist with its parallel fingers merged, under the KLU solver, at 1.05 times the schematic's CPU at tt.
+     - The CI wall time recorded in the README: 1,644 s (27.4 minutes) for the whole ``.ci/run`` on a clean clone of commit 1bd7001 on 8 cores, with about 8,500 s of transistor conversions.

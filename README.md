@@ -17,39 +17,40 @@ An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts 
 
 ## Results
 
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit 5782559 (run A), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. "Model" is the real-number model with the block parameters of that corner. "Schematic" is `signoff/adc.toml`, where the integrator is its schematic without wire loads, the flip-flop a schematic with estimated wire loads, and the comparator and DAC their extracted layouts. "Extracted" is `signoff/integrator.toml` and `signoff/comparator.toml`, with the integrator, comparator and DAC extracted from their layouts. The margin is taken at the worst figure of the view that decides the row (extracted where there is one).
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit 1bd7001 (run A, which passed with `SIGNOFF PASS` on `signoff/adc.toml` and `signoff/comparator.toml` and `SIGNOFF OPEN` on `signoff/integrator.toml`, where only its two pending rows fail), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. "Model" is the real-number model with the block parameters of that corner. "Converter" is `signoff/adc.toml`, where the integrator, the comparator and the feedback DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged, which `make extraction` writes) and the flip-flop is a schematic with estimated wire loads. "Block" is `signoff/integrator.toml` and `signoff/comparator.toml`, where the same three blocks are Magic's netlists with every finger a device, and the integrator's corners include ss with low passives. The margin is taken at the worst figure of the view that decides the row.
 
-| Row | Limit | Model | Schematic | Extracted | Worst at | Margin | Status |
+| Row | Limit | Model | Converter | Block | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Loop unity-gain frequency (MHz) | at least 200 | | 257.1 | 216.6 | ff_hot | 8 % | met |
-| Loop phase margin (deg) | at least 55 | | 55.2 | 56.8 | ss_cold | 3 % | met |
-| CMFB loop phase margin (deg) | at least 45 | | 57.5 | 58.8 | ff_hot | 31 % | met |
+| Loop unity-gain frequency (MHz) | at least 200 | | 216.6 | 216.6 | ff_hot | 8 % | met |
+| Loop phase margin (deg) | at least 55 | | 56.84 | 56.84 | ss_cold | 3 % | met |
+| CMFB loop phase margin (deg) | at least 45 | | 58.75 | 58.75 | ff_hot | 31 % | met |
 | Loop unity gain, ss and ff at 1.08 V and 125 C (MHz, project row) | at least 200 | | | 203.0 | ff, 1.08 V, 125 C | 1.5 % | met |
 | Loop phase margin, ss and ff at 1.32 V and -40 C (deg, project row) | at least 55 | | | 56.05 | ss, 1.32 V, -40 C | 2 % | met |
 | CMFB phase margin, ss and ff at 1.08 V and 125 C (deg, project row) | at least 45 | | | 55.4 | ff, 1.08 V, 125 C | 23 % | met |
-| Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row) | at least 200 | | 225.2 (run B) | 189.7 | ss, low passives | -5 % | missed after three attempts, pending |
+| Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row) | at least 200 | | | 189.7 (225.2 on the schematic, run B) | ss, low passives | -5 % | missed after three attempts, pending |
 | OTA gain at 0 and ±0.30 V (dB, project row) | at least 50 | | | 52.6 | ss, low passives | 5 % | met |
 | OTA gain, ss and ff at 1.08 V and 125 C (dB, project row) | at least 50 | | | 47.5 | ss, 1.08 V, 125 C | -5 % | missed after three attempts, pending |
-| Start-up, output common mode within 20 mV (ns) | at most 1000 | | 303.0 | 328.4 | ff_hot | 67 % | met |
-| Comparator decision at 10 mV overdrive (ns) | at most 2 | | | 1.05 | ss_cold | 48 % | met |
-| Reset switch on-resistance (Ohm, project row) | at most 2000 | | 1290.6 | 1318.1 | ss, low passives | 34 % | met |
-| DAC rising and falling delay difference (ps, project row) | at most 50 | | | 16.0 | ff_hot | 68 % | met |
+| Start-up, output common mode within 20 mV (ns) | at most 1000 | | 328.4 | 328.4 | ff_hot | 67 % | met |
+| Comparator decision at 10 mV overdrive (ns) | at most 2 | | 1.04 | 1.05 | ss_cold | 48 % | met |
+| Reset switch on-resistance (Ohm, project row) | at most 2000 | | 1290.7 | 1318.1 | ss, low passives | 34 % | met |
+| DAC rising and falling delay difference (ps, project row) | at most 50 | | 16.0 | | ff_hot | 68 % | met |
 | Code error at codes 32, 128 and 224 (LSB) | at most 1 | | 0 | | tt | | met |
-| Power, supply and references, 40 MHz (mW) | at most 1.5 | | 0.656 | | tt | 56 % | met |
-| Code error, preset then repeat, 2 mismatch samples (LSB) | at most 2 | | 1 | | ss_cold | 50 % | met |
-| Difference of the two codes (LSB) | 0 | | 0 | | all | | met |
-| Code error at 80 MHz (LSB, stretch) | at most 2 | | 0 | | all | | stretch |
-| OTA offset, 2 mismatch samples (mV, project row) | within ±2.1 | | -0.28 | | tt | 87 % | met |
+| Power, supply and references, 40 MHz (mW) | at most 1.5 | | 0.666 | | tt, code 128 | 56 % | met |
+| Code error, preset then repeat, 2 mismatch samples (LSB) | at most 2 | | 0 | | all three | | met |
+| Difference of the two codes (LSB) | 0 | | 0 | | all three | | met |
+| Code error at 80 MHz (LSB, stretch) | at most 2 | | 0 | | all three | | stretch |
+| OTA offset, 2 mismatch samples (mV, project row) | within ±2.1 | | -0.72 | | tt | 66 % | met |
 | Own LU.b and wide-line spacing count (project row) | 0 | | | 0 | all three layouts | | met |
 | INL over all 256 codes, untrimmed (LSB) | at most 1 | 0.44 | | | ff_hot | 56 % | met |
 | DNL over all 256 codes (LSB) | at most 0.5 | 0.25 | | | ss_cold | 50 % | met |
-| Model against transistors, centre of code 128 (LSB) | at most 1 | 0 | | | all three | | met |
+| Model against transistors, centre of code 128 (LSB) | at most 1 | 0 | 0 | | all three | | met |
+| Model against transistors, centres of codes 16 and 240 (LSB, project row) | at most 1 | 0 | 0 | | ss_cold and ff_hot | | met |
 | Controller bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (Icarus) | | | | | met |
 | Controller flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | | | 0, 8.03, 0.105 (flow) | slow (setup), fast (hold) | | met |
 | Controller power at 40 MHz (mW, project row) | at most 0.15 | | | 0.121 (flow) | fast | 19 % | met |
-| Power of the converter and the controller (mW, goal) | at most 1.5 | | | 0.777 | tt and the flow's fast corner | 48 % | met |
+| Power of the converter and the controller (mW, goal) | at most 1.5 | | | 0.787 | tt and the flow's fast corner | 48 % | met |
 
-Run B is the schematic run of the design notes, Unity gain with low passives, hot at the low supply. The crossing figures of the other benches are listed in doc/design_notes.rst with the commands that made them. The model swept every corner's transfer curve in steps of 0.025 LSB, and its 256-code sweep (one conversion at each code centre) took 1.3 to 1.4 CPU seconds in Icarus, and the fine sweep 51 to 65 CPU seconds. The converter, its power and the model's block parameters run with the integrator schematic (pending row `integrator_in_converter`). Outside CI, `make montecarlo` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) with the present OTA, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch).
+Run B is the schematic loop run of the design notes, Unity gain with low passives, hot at the low supply. The crossing figures of the other benches are listed in doc/design_notes.rst with the commands that made them. In run A the model's 256-code sweep (one conversion at each code centre) took 0.7 to 1.1 CPU seconds in Icarus, and the fine sweep in steps of 0.025 LSB 30 to 41 CPU seconds. Outside CI, `make montecarlo` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) on the integrator schematic, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch). Neither has been run again with the drawn integrator in the converter.
 
 Layouts (`make pictures`): the integrator, 84 µm by 235 µm, the comparator, 27 µm by 20 µm, and the feedback DAC, 16 µm by 24.5 µm.
 
@@ -60,13 +61,13 @@ Layouts (`make pictures`): the integrator, 84 µm by 235 µm, the comparator, 27
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME`, Python 3 with `venv`, and `signoff`, the sign-off command installed on the design machines. The Python packages (numpy, klayout, psutil, matplotlib and pytest) go into `build/venv`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every miss is on `signoff/pending`.
 
 ```
-make sim     # builds the controller, the model and the layouts, then runs one typical conversion at code 128
+make sim     # builds the controller, the model, the layouts and the integrator's merged extraction, then runs one typical conversion at code 128
 make test    # unit tests of the measurements, then signoff run on each configuration
 ```
 
 Longer runs outside CI are make targets: `make crossings` (the short benches at the supply, temperature and passive crossings), `make montecarlo` (30 offset samples and 10 repeat runs at tt), `make datasheet` (the curves and the noise estimate of doc/datasheet.rst), `make layout-rules` and `make pictures` (the layout PNGs in doc/). The model runs alone in seconds, as doc/datasheet.rst describes under Model.
 
-`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit 5782559 with an empty HOME it took 2,111 s (35.2 minutes) on 8 cores, over the 30 minutes aimed at. The converter's spec group of `signoff/adc.toml` takes 1,336 s of that, most of it the transistor conversions (three codes at tt, the preset-then-repeat pair with two mismatch samples, the 80 MHz codes and the agreement conversion at three corners), and the integrator's extracted benches take 576 s. The model's sweeps add about a minute a corner.
+`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit 1bd7001 with an empty HOME it took 1,644 s (27.4 minutes) on 8 cores (run A), within the 30 minutes aimed at. The build and the unit tests took about a minute, the converter's spec group of `signoff/adc.toml` 1,297 s, its planted faults 95 s, the comparator's configuration about 20 s and the integrator's 200 s. The transistor conversions set that time: the six preset-then-repeat runs of 524 cycles took 616 s to 693 s each, the three typical conversions 281 s to 324 s, the three 80 MHz runs 349 s to 378 s and the seven agreement runs 315 s to 403 s, about 8,500 s in all, and the last of them (an agreement run at ff_hot, code 240) could only start once a repeat run had freed its core. On a 2-core machine those runs alone need about 75 minutes. The integrator's extracted netlist costs so little only because its fingers are merged and ngspice uses KLU (design notes, Extracted conversions).
 
 | Folder | Contents |
 |---|---|
@@ -75,8 +76,8 @@ Longer runs outside CI are make targets: `make crossings` (the short benches at 
 | model/ | The real-number model of the modulator and its sweep bench |
 | flow/ | The controller's stock OpenROAD flow: configuration, constraints and its script |
 | benches/ | ngspice testbenches |
-| measure/ | Python measurements, tested in tests/ |
-| layout/ | klayout.db scripts of the integrator and the comparator, written to build/gds/ |
+| measure/ | Python measurements and the finger merge of the integrator's extraction, tested in tests/ |
+| layout/ | klayout.db scripts of the integrator, the comparator and the feedback DAC, written to build/gds/ |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes, curves and layout pictures, and the scripts that draw them |
 
@@ -98,6 +99,6 @@ The ideal code is min(255, floor(256 (VINP - VINN + 0.5 V) / 1 V)), with the inp
 
 ## Sign-off
 
-`signoff run` runs three configurations. `signoff/adc.toml` holds every row of the specification, unchanged in `signoff/adc.limits.toml`, and the project's own rows, with the comparator as its extracted layout and the integrator as its schematic. `signoff/integrator.toml` and `signoff/comparator.toml` check each drawn block (DRC, LVS, extraction) and judge its own rows on the extracted layout: the loop, start-up, gain and crossing rows for the integrator, the decision time for the comparator. The verdict is `SIGNOFF OPEN` while every miss stands in `signoff/pending`. `signoff/adc.toml` also holds the command benches of the model (`model`, `agreement`), the controller bench (`logic`) and the controller flow (`flow`). The planted faults are a comparator sizing slip in schematic and layout (`tests/faults/comparator_sizing.patch`, caught by `comparator_decision`), a latch tail wired to the wrong clock in the comparator layout (`tests/faults/comparator_layout.patch`, caught by LVS), PMOS folding sources drawn at twice their width in the OTA (`tests/faults/ota_folding_width.patch`, caught by `model_inl` through the OTA gain that the model bench measures) and a counting window that ends one phase early (`tests/faults/controller_window.patch`, caught by `logic_bench`).
+`signoff run` runs three configurations. `signoff/adc.toml` holds every row of the specification, unchanged in `signoff/adc.limits.toml`, and the project's own rows, with the integrator, the comparator and the feedback DAC as their extracted layouts. `signoff/integrator.toml` and `signoff/comparator.toml` check each drawn block (DRC, LVS, extraction) and judge its own rows on the extracted layout: the loop, start-up, gain and crossing rows for the integrator, the decision time for the comparator. The verdict is `SIGNOFF OPEN` while every miss stands in `signoff/pending`. `signoff/adc.toml` also holds the command benches of the model (`model`, `agreement`), the controller bench (`logic`) and the controller flow (`flow`). The planted faults are a comparator sizing slip in schematic and layout (`tests/faults/comparator_sizing.patch`, caught by `comparator_decision`), a latch tail wired to the wrong clock in the comparator layout (`tests/faults/comparator_layout.patch`, caught by LVS), PMOS folding sources drawn and netlisted at twice their width in the OTA (`tests/faults/ota_folding_width.patch`, caught by `model_inl` through the OTA gain that the model bench measures, 1.09 LSB to 2.89 LSB of INL in run A) and a counting window that ends one phase early (`tests/faults/controller_window.patch`, caught by `logic_bench`).
 
-The integrator schematic is used in the converter benches, and in the model's block parameters, because the extracted integrator has 363 MOS instances (Magic writes each finger as a device), and one extracted conversion ran past 26 CPU minutes against 328 CPU seconds on the schematic (design notes, Simulation time).
+The converter simulates the drawn integrator through `build/extracted/integrator_merged.spice`, which `make extraction` writes from Magic's extraction with `measure/merge_fingers.py`: each set of parallel fingers becomes one device with m copies of the drawn finger, their junction areas and perimeters and every capacitor kept, so its loop and gain figures equal those of Magic's netlist. `signoff` matches that netlist to the schematic and holds it to at least half of Magic's capacitance. The integrator's own rows in `signoff/integrator.toml` stay on Magic's netlist. `signoff/adc.toml` and `signoff/integrator.toml` run ngspice with KLU, and the noise bench of `make datasheet` switches back to the sparse solver, since ngspice has no noise analysis under KLU.
