@@ -94,12 +94,16 @@ def finger(words, path):
             "junctions": {key: number(params.pop(key)) for key in JUNCTIONS}, "extra": params}
 
 
+def shorted(device):
+    """A dummy with all four terminals on one net, which loads nothing."""
+    return len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1
+
+
 def merge(netlist):
     """Parallel fingers of equal w and l become one device with m, and parallel capacitors one capacitor."""
     groups = defaultdict(list)
     for device in netlist.mos:
-        nets = {device["drain"], device["gate"], device["source"], device["bulk"]}
-        if len(nets) == 1:
+        if shorted(device):
             continue
         key = (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
                device["w"], device["l"], tuple(sorted(device["extra"].items())))
@@ -144,7 +148,7 @@ def net_loads(capacitors, devices):
 
 def worst_change(netlist, devices, capacitors):
     """Largest relative change of any net's capacitance, junction area or perimeter, and its net."""
-    fingers = [d for d in netlist.mos if len({d["drain"], d["gate"], d["source"], d["bulk"]}) > 1]
+    fingers = [device for device in netlist.mos if not shorted(device)]
     before = net_loads(netlist.capacitors, fingers)
     after = net_loads(capacitors, devices)
     worst, where = 0.0, None
