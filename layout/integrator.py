@@ -1,6 +1,14 @@
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
+
+# the kit's pcell library writes one module into the temporary directory and deletes it on import,
+# so each run takes a directory of its own to keep side-by-side builds apart
+tempfile.tempdir = tempfile.mkdtemp(prefix="layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
