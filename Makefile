@@ -42,7 +42,7 @@ build/gds/%.gds: layout/%.py | $(PYTHON)
 # magic's extraction with its parallel fingers merged, the integrator that the converter simulates
 extraction: $(MERGED)
 
-build/extracted/integrator.spice: build/gds/integrator.gds circuits/integrator.sp circuits/ota.sp
+build/extracted/integrator.spice: build/gds/integrator.gds circuits/integrator.sp circuits/ota.sp circuits/bias.sp
 	signoff extract signoff/integrator.toml integrator
 
 $(MERGED): build/extracted/integrator.spice measure/merge_fingers.py | $(PYTHON)
@@ -88,14 +88,16 @@ crossings: all $(PYTHON)
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
 	-signoff sim benches/crossings.toml fast --corner ss_cold --at temp=125 --out build/crossings/fast_slow_hot
 
-# offset of 30 mismatch samples and 10 back-to-back conversion pairs at tt
+# offset of 30 mismatch samples on the merged and on magic's netlist, and 10 back-to-back conversion pairs at tt
+# the merge draws the kit's width and length offsets once a merged device, not once a finger
 montecarlo: all $(PYTHON)
 	-signoff sim signoff/adc.toml gain --corner tt --samples 30 --out build/montecarlo/offset
+	-signoff sim signoff/integrator.toml gain --corner tt --samples 30 --out build/montecarlo/offset_magic
 	-signoff sim signoff/adc.toml repeat --corner tt --samples 10 --out build/montecarlo/repeat
-	@for figure in ota_offset conversion_mismatch conversion_repeat; do \
-	  awk -F, -v row=$$figure '$$1 == row && $$2 ~ /sample/ { n++; s += $$3; q += $$3 * $$3; a = $$3 < 0 ? -$$3 : $$3; if (a > w) w = a } \
-	    END { if (n) printf "%s: %d samples, mean %.4g, sigma %.4g, worst %.4g\n", row, n, s / n, sqrt(q / n - (s / n) ^ 2), w; else print row ": no samples" }' \
-	    build/montecarlo/*/spec/values.csv; done
+	@for run in offset offset_magic repeat; do for figure in ota_offset conversion_mismatch conversion_repeat; do \
+	  awk -F, -v row=$$figure -v run=$$run '$$1 == row && $$2 ~ /sample/ { n++; s += $$3; q += $$3 * $$3; a = $$3 < 0 ? -$$3 : $$3; if (a > w) w = a } \
+	    END { if (n) printf "%s, %s: %d samples, mean %.4g, sigma %.4g, worst %.4g\n", run, row, n, s / n, sqrt(q / n - (s / n) ^ 2), w }' \
+	    build/montecarlo/$$run/spec/values.csv; done; done
 
 clean:
 	rm -rf build

@@ -12,7 +12,8 @@ ribias vdd ibias 10meg
 .param output_diff=0
 vcm vcm 0 0.6
 vlevel level 0 {output_diff}
-bservo err 0 v = 0.8*tanh(1e3*(v(level)-v(outp)+v(outn)))
+.param servo_span=0.8
+bservo err 0 v = {servo_span}*tanh(1e3*(v(level)-v(outp)+v(outn)))
 rservo err servo 1g
 cservo servo 0 1
 esensp sensp vcm servo 0 0.5
@@ -41,8 +42,23 @@ xcmp outp outn clk q qb vdd 0 comparator
 set wr_singlescale
 foreach level -0.3 0 0.3
   alterparam output_diff = $level
+  alterparam servo_span = 0.8
   reset
   op
+
+  * the servo's saturated span also admits a state with both outputs at a rail, which the solver
+  * sometimes finds, so a level missed by more than 5 mV is solved again with a wider span
+  let missed = abs(v(outp) - v(outn) - $level)
+  if missed gt 0.005
+    alterparam servo_span = 2
+    reset
+    op
+    let missed = abs(v(outp) - v(outn) - $level)
+    if missed gt 0.005
+      echo "the outputs missed the level $level V"
+      quit 1
+    end
+  end
   let vod = v(outp) - v(outn)
   echo "output_diff_v = $&vod"
   if $level = 0

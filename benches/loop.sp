@@ -19,6 +19,9 @@ esensn sensn vcm servo 0 -0.5
 rsp sensp vinp 1k
 rsn sensn vinn 1k
 
+* klu diverged on the clock-high operating point, where the comparator's latch sits at its balance
+.options sparse
+
 * start the dc solution near the balanced state
 .nodeset v(outp)=0.54 v(outn)=0.54 v(servo)=-0.5 v(err)=-0.5
 

@@ -53,6 +53,8 @@ xcmpb outpb outnb clkb qb qbb vddb 0 comparator
 sholdpb outpb vddb hold 0 holder
 sholdnb outnb vddb hold 0 holder
 
+.save v(outpa) v(outna) v(outpb) v(outnb) v(vrefpa) v(vrefna) v(vrefpb) v(vrefnb) v(xinta.ntrack) v(xintb.ntrack)
+
 .control
 tran 0.2n 3u
 meas tran preset_a find v(outpa) at = $&release_time
@@ -72,8 +74,17 @@ meas tran last_b when errb = 0.02 fall = last
 meas tran tail_a max erra from = 2.5u to = 3u
 meas tran tail_b max errb from = 2.5u to = 3u
 
+* the tracking diode of a live constant-gm bias sits near 0.3 V, and near zero in the zero-current state
+meas tran track_a find v(xinta.ntrack) at = 3u
+meas tran track_b find v(xintb.ntrack) at = 3u
+let track_a_v = track_a
+let track_b_v = track_b
+echo "track_a_v = $&track_a_v"
+echo "track_b_v = $&track_b_v"
+
 * timed from the start of the supply ramp
-* a copy still outside the band at the end has not settled at all, which reads as the whole window
+* a copy still outside the band at the end, or whose bias never started, has not settled at all, which
+* reads as the whole window
 let settle = last_a
 if last_b > last_a
   let settle = last_b
@@ -82,6 +93,12 @@ if tail_a > 0.02
   let settle = 3u
 end
 if tail_b > 0.02
+  let settle = 3u
+end
+if track_a < 0.15
+  let settle = 3u
+end
+if track_b < 0.15
   let settle = 3u
 end
 let settle_ns = settle * 1e9

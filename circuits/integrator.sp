@@ -1,4 +1,5 @@
 .include ota.sp
+.include bias.sp
 
 .subckt integrator VINP VINN DACP DACN OTAP OTAN OUTP OUTN RST RSTB VREFP VREFN IBIAS VDD VSS
 
@@ -56,7 +57,10 @@ xmrpp SUMP RSTB OUTN SUMP sg13_lv_pmos w=12u l=0.13u ng=1 $ no body effect, 1.1 
 xmrnn SUMN RST OUTP VSS sg13_lv_nmos w=8u l=1u ng=1 $ long l, lower vth at 0.6 V
 xmrpn SUMN RSTB OUTP SUMN sg13_lv_pmos w=12u l=0.13u ng=1 $ no body effect, 1.1 kohm with the nmos at ss_cold
 
+* constant-gm bias for the input pair's current
+xbias NTRACK VDD VSS bias
+
 * amplifier, common-mode sense on the load side
-xota SUMP SUMN OTAP OTAN OUTP OUTN VREFP VREFN IBIAS VDD VSS ota
+xota SUMP SUMN OTAP OTAN OUTP OUTN VREFP VREFN IBIAS NTRACK VDD VSS ota
 
 .ends integrator

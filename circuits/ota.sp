@@ -1,4 +1,4 @@
-.subckt ota INP INN OUTP OUTN SENSEP SENSEN VREFP VREFN IBIAS VDD VSS
+.subckt ota INP INN OUTP OUTN SENSEP SENSEN VREFP VREFN IBIAS NTRACK VDD VSS
 
 * bias reference, 10 uA sunk into the diode
 xmbias IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=4 $ long l, matches every mirror
@@ -24,20 +24,30 @@ xmbp2 NCB PB VDD VDD sg13_lv_pmos w=12u l=0.6u ng=1 $ 10 uA into the nmos cascod
 xmnc NCB NCB NCR VSS sg13_lv_nmos w=12u l=1u ng=1 $ cascode current density, so vgs tracks xm7
 xrnc NCR VSS VSS rppd w=1u l=70u $ 18 kohm, sink vds about 200 mV
 
+* tracking reference from the constant-gm bias, for the tail and most of the folding current
+xmtd NTRACK NTRACK VSS VSS sg13_lv_nmos w=16u l=2u ng=4 $ matches the tail fingers
+xmbt PBT NTRACK VSS VSS sg13_lv_nmos w=16u l=2u ng=4 $ no cascode, ncb would push it into triode hot
+xmbpt PBTD PBT VDD VDD sg13_lv_pmos w=19.3u l=0.6u ng=1 $ l as the folding sources
+xmbptc PBT PCB PBTD VDD sg13_lv_pmos w=8.5u l=0.3u ng=1 $ cascode, density of xmbpc
+
 * input pair and tail
 xm1 FOLDN INP TAIL VSS sg13_lv_nmos w=96u l=1u ng=16 $ l of 1 um for vth at 0.6 V, area for 0.56 mV sigma
 xm2 FOLDP INN TAIL VSS sg13_lv_nmos w=96u l=1u ng=16 $ l of 1 um for vth at 0.6 V, area for 0.56 mV sigma
-xm0 TAIL IBIAS VSS VSS sg13_lv_nmos w=512u l=2u ng=128 $ 320 uA, gm for 200 MHz hot at 1.08 V
+xm0 TAIL NTRACK VSS VSS sg13_lv_nmos w=512u l=2u ng=128 $ 32 times the bias, 270 uA at tt
 
 * folded branches, sink current split between bias and common-mode control
-xm3 FOLDN PB VDD VDD sg13_lv_pmos w=294u l=0.6u ng=23 $ 245 uA, wide for low vdsat at 1.08 V
-xm4 FOLDP PB VDD VDD sg13_lv_pmos w=294u l=0.6u ng=23 $ 245 uA, wide for low vdsat at 1.08 V
-xm5 OUTN PCB FOLDN VDD sg13_lv_pmos w=50u l=0.3u ng=10 $ 75 uA, gm sets the folding pole
-xm6 OUTP PCB FOLDP VDD sg13_lv_pmos w=50u l=0.3u ng=10 $ 75 uA, gm sets the folding pole
+* the tracking sources give three quarters of half the tail and the fixed ones the rest, so the cascode
+* branch runs near 60 uA at tt, gains current cold, where the phase margin needs it, and loses some hot
+xm3t FOLDN PBT VDD VDD sg13_lv_pmos w=230.4u l=0.6u ng=18 $ 12 times the bias, wide for vdsat hot
+xm4t FOLDP PBT VDD VDD sg13_lv_pmos w=230.4u l=0.6u ng=18 $ 12 times the bias, wide for vdsat hot
+xm3 FOLDN PB VDD VDD sg13_lv_pmos w=115.2u l=0.6u ng=9 $ 96 uA, fixed
+xm4 FOLDP PB VDD VDD sg13_lv_pmos w=115.2u l=0.6u ng=9 $ 96 uA, fixed
+xm5 OUTN PCB FOLDN VDD sg13_lv_pmos w=50u l=0.3u ng=10 $ gm sets the folding pole
+xm6 OUTP PCB FOLDP VDD sg13_lv_pmos w=50u l=0.3u ng=10 $ gm sets the folding pole
 xm7 OUTN NCB SINKN VSS sg13_lv_nmos w=80u l=1u ng=10 $ long l for output resistance, wide for vdsat
 xm8 OUTP NCB SINKP VSS sg13_lv_nmos w=80u l=1u ng=10 $ long l for output resistance, wide for vdsat
-xm9 SINKN IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=16 $ fixed 40 uA of the sink
-xm10 SINKP IBIAS VSS VSS sg13_lv_nmos w=64u l=2u ng=16 $ fixed 40 uA of the sink
+xm9 SINKN IBIAS VSS VSS sg13_lv_nmos w=48u l=2u ng=12 $ fixed 30 uA of the sink, below the branch's hot minimum
+xm10 SINKP IBIAS VSS VSS sg13_lv_nmos w=48u l=2u ng=12 $ fixed 30 uA of the sink, below the branch's hot minimum
 xm9c SINKN CMY VSS VSS sg13_lv_nmos w=56u l=2u ng=14 $ 35 uA under cmfb control, range for the corners
 xm10c SINKP CMY VSS VSS sg13_lv_nmos w=56u l=2u ng=14 $ 35 uA under cmfb control, range for the corners
 

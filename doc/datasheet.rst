@@ -41,7 +41,7 @@ Ports
      - References, 0.85 V and 0.35 V (0.5 V differential)
    * - IBIAS
      - analog in
-     - 10 µA sunk into a diode-connected NMOS, source impedance above 10 MΩ
+     - 10 µA sunk into a diode-connected NMOS, source impedance above 10 MΩ, for the folding, sink, cascode and common-mode currents. The input pair's tail comes from the internal constant-gm bias, which needs no input.
    * - CLK
      - digital in
      - 40 MHz, 50 % duty

@@ -30,17 +30,23 @@ MOS = {
     "mpc": ("pmos", 7.5, 0.3, 1, "PCB", "PCB", "PCR"),
     "mbp2": ("pmos", 12, 0.6, 1, "NCB", "PB", "VDD"),
     "mnc": ("nmos", 12, 1, 1, "NCB", "NCB", "NCR"),
+    "mtd": ("nmos", 16, 2, 4, "NTRACK", "NTRACK", "VSS"),
+    "mbt": ("nmos", 16, 2, 4, "PBT", "NTRACK", "VSS"),
+    "mbpt": ("pmos", 19.3, 0.6, 1, "PBTD", "PBT", "VDD"),
+    "mbptc": ("pmos", 8.5, 0.3, 1, "PBT", "PCB", "PBTD"),
     "m1": ("nmos", 96, 1, 16, "FOLDN", "SUMP", "TAIL"),
     "m2": ("nmos", 96, 1, 16, "FOLDP", "SUMN", "TAIL"),
-    "m0": ("nmos", 512, 2, 128, "TAIL", "IBIAS", "VSS"),
-    "m3": ("pmos", 294, 0.6, 23, "FOLDN", "PB", "VDD"),
-    "m4": ("pmos", 294, 0.6, 23, "FOLDP", "PB", "VDD"),
+    "m0": ("nmos", 512, 2, 128, "TAIL", "NTRACK", "VSS"),
+    "m3t": ("pmos", 230.4, 0.6, 18, "FOLDN", "PBT", "VDD"),
+    "m4t": ("pmos", 230.4, 0.6, 18, "FOLDP", "PBT", "VDD"),
+    "m3": ("pmos", 115.2, 0.6, 9, "FOLDN", "PB", "VDD"),
+    "m4": ("pmos", 115.2, 0.6, 9, "FOLDP", "PB", "VDD"),
     "m5": ("pmos", 50, 0.3, 10, "OTAN", "PCB", "FOLDN"),
     "m6": ("pmos", 50, 0.3, 10, "OTAP", "PCB", "FOLDP"),
     "m7": ("nmos", 80, 1, 10, "OTAN", "NCB", "SINKN"),
     "m8": ("nmos", 80, 1, 10, "OTAP", "NCB", "SINKP"),
-    "m9": ("nmos", 64, 2, 16, "SINKN", "IBIAS", "VSS"),
-    "m10": ("nmos", 64, 2, 16, "SINKP", "IBIAS", "VSS"),
+    "m9": ("nmos", 48, 2, 12, "SINKN", "IBIAS", "VSS"),
+    "m10": ("nmos", 48, 2, 12, "SINKP", "IBIAS", "VSS"),
     "m9c": ("nmos", 56, 2, 14, "SINKN", "CMY", "VSS"),
     "m10c": ("nmos", 56, 2, 14, "SINKP", "CMY", "VSS"),
     "ma1": ("nmos", 24, 0.5, 4, "CMFX", "OUTP", "SA1"),
@@ -61,6 +67,16 @@ MOS = {
     "mrpp": ("pmos", 12, 0.13, 1, "OUTN", "RSTB", "SUMP"),
     "mrnn": ("nmos", 8, 1, 1, "OUTP", "RST", "SUMN"),
     "mrpn": ("pmos", 12, 0.13, 1, "OUTP", "RSTB", "SUMN"),
+    "mg1": ("nmos", 6, 1, 1, "NG", "NG", "VSS"),
+    "mgc1": ("nmos", 6, 1, 1, "NGC", "NGC", "NG"),
+    "mg2": ("nmos", 24, 1, 4, "D2", "NG", "NR"),
+    "mgc2": ("nmos", 24, 1, 4, "PG", "NGC", "D2"),
+    "mp1": ("pmos", 12, 2, 2, "NGC", "PG", "VDD"),
+    "mp2": ("pmos", 12, 2, 2, "PG", "PG", "VDD"),
+    "mp3": ("pmos", 12, 2, 2, "NTRACK", "PG", "VDD"),
+    "ms1": ("pmos", 0.5, 10, 1, "SU", "VSS", "VDD"),
+    "ms2": ("nmos", 6, 1, 1, "SU", "NG", "VSS"),
+    "ms3": ("nmos", 1, 1, 1, "PG", "SU", "NGC"),
 }
 MOS["dummy"] = ("nmos", MOS["m1"][1] / MOS["m1"][3], MOS["m1"][2], 1, "VSS", "VSS", "VSS")
 
@@ -74,8 +90,9 @@ RES = {
     "rd2": ("rppd", 0.5, 290, 16, "SA2", "SB2"),
     "rcm_high": ("rppd", 0.5, 5 * 38.5, 5, "VREFP", "CMREF"),
     "rcm_low": ("rppd", 0.5, 3 * 38.5, 3, "CMREF", "VREFN"),
+    "rg": ("rppd", 1, 28, 2, "NR", "VSS"),
 }
-PASSIVES = ("rd2", "rbs", "rpc", "rnc", "rd1")
+PASSIVES = ("rd2", "rbs", "rg", "rpc", "rnc", "rd1")
 
 # the common-mode divider stands beside the resistor array, whose units it matches in length
 BESIDE_ARRAY = {"rcm_high": -1, "rcm_low": 1}
@@ -89,7 +106,11 @@ CMFB_CAP = 4
 
 
 # single wide fingers drawn as several narrower ones in parallel, for the row height
-NARROW = {"mnc": 2, "mfx": 2, "mfy": 2, "mpc": 2}
+NARROW = {"mnc": 2, "mfx": 2, "mfy": 2, "mpc": 2, "mbpt": 2, "mbptc": 2}
+
+
+def tied_off(name):
+    return MOS[name][4:] == ("VSS", "VSS", "VSS")
 
 
 def finger_count(name):
@@ -123,20 +144,40 @@ def groups(pieces, size):
     return [pieces[i:i + size] for i in range(0, len(pieces), size)]
 
 
+def mirrored(left, twins):
+    return left + [(twins[name], fingers) for name, fingers in reversed(left)]
+
+
+# left half of the folding sources, the right half is its mirror with the sides swapped
+# five pieces a side at most, because one more pushes the row past ROW_WIDTH and fill() then
+# splits the two halves onto separate rows
+FOLD_TWINS = {"m3": "m4", "m4": "m3", "m3t": "m4t", "m4t": "m3t"}
+FOLD_LEFT = [("m3t", 3), ("m4", 4), ("m3", 5), ("m4t", 9), ("m3t", 6)]
+
+# bias core units between the halves of their fourfold twins
+CORE = [("ms2", 1), ("mg2", 2), ("mg1", 1), ("mg2", 2)]
+CASCODE = [("mgc2", 2), ("mgc1", 1), ("mgc2", 2), ("ms3", 1)]
+MIRROR = [("mp1", 1), ("mp2", 1), ("mp3", 1), ("mp3", 1), ("mp2", 1), ("mp1", 1)]
+
+
 # transistor sections from bottom to top, in groups kept within one row
 # the listed tracks come first and in that order, so that both sides see alike neighbours
 SECTIONS = [
-    {"groups": [split("mbias", 4), split("mbn1", 4), split("mbn2", 4)] + groups(split("m0", 4), 1)},
-    {"groups": [[("mta2", 1), ("mtb2", 1)]] + groups(pair("m9", "m10", 4), 4) + [[("mtb1", 1), ("mta1", 1)]]
-     + [[("msn", 1), ("msk", 1)]] + groups(pair("m9c", "m10c", 4), 4),
+    {"groups": [split("mbias", 4), split("mbn1", 4), split("mtd", 4)] + groups(split("m0", 4), 1)},
+    {"groups": [[("mta2", 1), ("mtb2", 1)]] + groups(pair("m9", "m10", 3), 4) + [[("mtb1", 1), ("mta1", 1)]]
+     + [[("msn", 1), ("msk", 1)], split("mbn2", 4) + split("mbt", 4), CORE, CASCODE]
+     + groups(pair("m9c", "m10c", 4), 4),
      "order": ("SINKN", "VSS", "SINKP")},
     {"groups": [split("mnx", 3) + split("ma2", 4) + split("mb2", 4), [("mbn1c", 1)] + pair("m7", "m8", 2)
                 + split("mnc", 2), split("mb1", 4) + split("ma1", 4) + split("mny", 3)],
      "order": ("OTAN", "SINKN", "VSS", "SINKP", "OTAP")},
-    {"groups": [[("mcx", 1), ("mbpc", 1)] + pair("m5", "m6", 1) + split("mpc", 2) + [("mcy", 1), ("msp", 1)]],
+    {"groups": [[("mcx", 1), ("mbpc", 1)] + pair("m5", "m6", 1) + split("mpc", 2) + split("mbptc", 2)
+                + [("mcy", 1), ("msp", 1)]],
      "order": ("OTAN", "FOLDN", "PCB", "FOLDP", "OTAP"), "caps": True},
-    {"groups": [split("mfx", 2) + [("mbp", 1)] + pair("m3", "m4", 3) + [("mbp2", 1)] + split("mfy", 2)],
+    {"groups": [split("mfx", 2) + [("mbp", 1)] + split("mbpt", 2) + mirrored(FOLD_LEFT, FOLD_TWINS)
+                + [("mbp2", 1)] + split("mfy", 2)],
      "order": ("FOLDN", "VDD", "FOLDP")},
+    {"groups": [MIRROR, [("ms1", 1)]]},
     # the summing-node gate tracks are spread apart to keep sump to sumn coupling low
     {"groups": [[("dummy", 1)] + pair("m1", "m2", 2) + [("dummy", 1)]],
      "order": ("FOLDN", "TAIL", "FOLDP"), "guard": True, "gate_pitch": 1.2},
@@ -184,6 +225,16 @@ def fill(section):
 
 ROWS = [row for section in SECTIONS for row in fill(section)]
 
+# the rows must hold every finger of the table, because the folding halves list theirs by hand
+SWITCHES = ("mrnp", "mrpp", "mrnn", "mrpn")
+drawn = {}
+for row in ROWS:
+    for name, fingers in row["pieces"]:
+        drawn[name] = drawn.get(name, 0) + fingers
+wrong = [name for name in MOS if name not in SWITCHES + ("dummy",) and drawn.get(name) != finger_count(name)]
+if wrong:
+    sys.exit(f"rows and table differ in the fingers of {', '.join(wrong)}")
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("integrator")
@@ -230,7 +281,7 @@ for index, row in enumerate(ROWS):
         kind, w, l, ng, drain, gate, source = MOS[name]
         for net, group in ((drain, "top"), (source, "top"), (gate, "gate")):
             uses.setdefault(net, set()).add((group, index))
-for name in ("mrnp", "mrpp", "mrnn", "mrpn"):
+for name in SWITCHES:
     for net in MOS[name][4:]:
         uses.setdefault(net, set()).add(("switch", net))
 for name, (kind, w, l, count, first, last) in RES.items():
@@ -322,9 +373,8 @@ def row_pins(index):
         width, finger, strips, gates = mos_pins(name, fingers, x)
         pieces.append((name, fingers, x))
         net = MOS[name][5]
-        # an nmos gate at vss goes straight to the bar of its own drain and source, which reach the vss track
-        grounded = kind == "nmos" and net == "VSS"
-        if not grounded:
+        # a dummy's gate goes straight to the bar of its own drain and source, which reach the vss track
+        if not tied_off(name):
             gate_pins.setdefault(net, []).append(sum(gates) / 2)
         for xs, net in strips:
             top_pins.setdefault(net, []).append(xs)
@@ -344,12 +394,11 @@ def draw_row(index, pieces, g, d, gate_track, top_pins):
         if net in gate_track:
             box(METAL1, centre - 0.15, gate_track[net], centre + 0.15, g - d * 0.46)
             via("Metal1", "Metal2", centre, gate_track[net])
-        grounded = MOS[name][0] == "nmos" and net == "VSS"
         for xs, net in strips:
             if net in top_track:
                 box(METAL1, xs - 0.08, g + d * (finger - 0.1), xs + 0.08, top_track[net])
                 via("Metal1", "Metal2", xs, top_track[net])
-            if net not in top_track or grounded:
+            if net not in top_track or tied_off(name):
                 box(METAL1, xs - 0.08, g - d * 0.46, xs + 0.08, g + d * 0.1)
                 box(METAL1, strips[0][0] - 0.08, g - d * 0.46, strips[-1][0] + 0.08, g - d * 0.26)
     for net, y_track in top_track.items():
@@ -361,7 +410,7 @@ def draw_row(index, pieces, g, d, gate_track, top_pins):
 
 # one row with its gates below, or a pair whose lower row is mirrored so that both rows share
 # the gate tracks between them, with a substrate or well tie below and the wells closed above
-def mos_rows(indices, y):
+def mos_rows(indices, y, tie_below=True):
     kind = MOS[ROWS[indices[0]]["pieces"][0][0]][0]
     tie = "ptap1" if kind == "nmos" else "ntap1"
     gate_pitch = max(ROWS[i].get("gate_pitch", PITCH) for i in indices)
@@ -378,7 +427,8 @@ def mos_rows(indices, y):
         order = sorted(lower - upper) + sorted(lower & upper) + sorted(upper - lower)
         gate_slot, gate_count = {net: t for t, net in enumerate(order)}, len(order)
     tie_gap = max(1.0, gate_pitch + 0.4)
-    tie_strip(tie, y + 0.5)
+    if tie_below:
+        tie_strip(tie, y + 0.5)
     if len(indices) == 1:
         g = y + 0.5 + tie_gap + gate_pitch * (gate_count - 1) + 1.0
         gate_track = {net: g - 1.0 - gate_pitch * t for net, t in gate_slot.items()}
@@ -465,9 +515,13 @@ def resistor_columns(name, x, y, start_top):
     return start, end, x + count * pitch, segment
 
 
+def band_width(names):
+    return sum(RES[n][3] * (RES[n][1] + 0.9) for n in names) + 1.5 * (len(names) - 1)
+
+
 # resistor bands, with even chains ending alternately at the bottom and the top to balance the tracks
 def passive_band(names, y):
-    band = sum(RES[n][3] * (RES[n][1] + 0.9) for n in names) + 1.5 * (len(names) - 1)
+    band = band_width(names)
     tallest = max(RES[n][2] / RES[n][3] for n in names)
     pins = []
     x = -band / 2
@@ -515,7 +569,7 @@ def cmfb_caps(y, row_edge):
 
 bands = [[]]
 for name in PASSIVES:
-    if bands[-1] and sum(RES[n][3] * (RES[n][1] + 0.9) + 1.5 for n in bands[-1] + [name]) > ROW_WIDTH:
+    if bands[-1] and band_width(bands[-1] + [name]) > 2 * (half - 1.0):
         bands.append([])
     bands[-1].append(name)
 y = 0.0
@@ -523,8 +577,11 @@ for names in bands:
     y = passive_band(names, y + 1.5 + PITCH * len(names)) + ROW_GAP + 1.0
 
 # transistor rows
-for stack in STACKS:
-    y = mos_rows(stack, y) + ROW_GAP
+kinds = [MOS[ROWS[stack[0]]["pieces"][0][0]][0] for stack in STACKS]
+for k, stack in enumerate(STACKS):
+    # a pmos stack on another shares its well tie, because the buried layers of two close strips break nbl.b
+    shared = k > 0 and kinds[k] == kinds[k - 1] == "pmos"
+    y = mos_rows(stack, y - 1.3 - ROW_GAP if shared else y, not shared) + ROW_GAP
 
 # integrating capacitors, top plates on the summing nodes
 switch_y = y + 2.0 + PITCH * 2

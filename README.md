@@ -89,7 +89,7 @@ Longer runs outside CI are make targets: `make crossings` (the short benches at 
 | VINP, VINN | analog in | Input, 0.6 V common mode, ±0.25 V each, from a 1 kΩ source |
 | (internal) | | Integrator outputs sit at 0.5375 V common mode, three eighths of the way from VREFN to VREFP |
 | VREFP, VREFN | analog in | References, 0.85 V and 0.35 V |
-| IBIAS | analog in | 10 µA sunk into a diode-connected NMOS |
+| IBIAS | analog in | 10 µA sunk into a diode-connected NMOS, for the folding, sink, cascode and common-mode currents; the input pair's tail comes from the internal constant-gm bias |
 | CLK | digital in | 40 MHz, 50 % duty |
 | RST_N | digital in | Active-low reset, asynchronous assertion |
 | CODE[7:0] | digital out | Last code, offset binary |
