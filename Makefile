@@ -7,7 +7,7 @@ LAYOUTS := build/gds/integrator.gds build/gds/comparator.gds build/gds/feedback_
 MERGED := build/extracted/integrator_merged.spice
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tools rtl model layout extraction sim test pytest signoff layout-rules pictures datasheet crossings montecarlo clean
+.PHONY: all tools rtl model layout extraction sim test pytest signoff layout-rules pictures datasheet crossings overrange montecarlo clean
 
 all: tools rtl model layout extraction
 
@@ -87,6 +87,10 @@ crossings: all $(PYTHON)
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --at vdd=1.32 --at temp=-40 --out build/crossings/cold_high_supply
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
 	-signoff sim benches/crossings.toml fast --corner ss_cold --at temp=125 --out build/crossings/fast_slow_hot
+
+# a conversion beyond full scale of either sign and at once one at the centre of code 128, at each corner
+overrange: all $(PYTHON)
+	-signoff sim benches/overrange.toml overrange --corner tt,ss_cold,ff_hot --at overrange_sign=-1,1 --out build/overrange
 
 # offset of 30 mismatch samples on the merged and on magic's netlist, and 10 back-to-back conversion pairs at tt
 # the merge draws the kit's width and length offsets once a merged device, not once a finger

@@ -68,6 +68,61 @@ Slow bias start-up
 Floating dummies in the first extraction
    The input pair's dummy transistors were drawn with gate, drain and source tied to each other but to no supply. The extracted netlist held a floating net, the operating point failed at ss_cold and at -40 C with 1.32 V, and the gain bench settled into a latched state. The dummies' diffusion strips now reach the VSS track as well as their own gate strap.
 
+Constant-gm bias
+----------------
+
+IBIAS kept as a port
+   Only the input pair's current has to follow 1/R of the bias resistor. The fixed part of the folding current, the sinks, the cascode biases and the common-mode amplifier stay on the 10 uA IBIAS reference, because a constant-gm current rises by about 1.6 times from tt to ss with low passives at 125 C, and the folded cascode has no headroom for that at 1.08 V. A flat current on the die would need a second reference with its own start-up, so IBIAS stays a port, fed from the microcontroller's bandgap current as before.
+
+Supply dependence of the core
+   The first constant-gm core (``circuits/bias.sp`` without its cascodes, 8.3 uA at tt) moved its current by 12 % from 1.08 V to 1.32 V at every corner (plain ngspice operating points of the cell into the tracking diode). The drain of the fourfold device follows the supply, and its threshold moves with the drain voltage by a few millivolts, which is a tenth of the 55 mV across the core resistor. Longer channels (2 um and 4 um) left the dependence at 11 % to 15 %. An NMOS cascode on each leg, whose gate comes from a diode stacked on the unit device, holds both drains at the same voltage and brings the dependence to 3 %, at the cost of one diode drop of headroom on the unit leg.
+
+Every current from the constant-gm bias
+   Feeding the amplifier's 10 uA reference from the core, so that every mirror tracked, cut the unity-gain spread from 1.8 to 1.45 but left the phase margin cold at 54.2 deg to 55.0 deg, because the cascode branch lost current cold with the tail. At 6.8 uA the unity gain fell to 185.8 MHz at ss_cold, and at 8.4 uA the gain fell to 42.6 dB at ff, 1.08 V and 125 C. The runs used Magic's merged extraction of the drawn amplifier with the bias schematic and estimated wire loads added (``signoff sim`` of the loop and gain benches at the corners and crossings of ``signoff/integrator.toml``).
+
+Only the tail tracking
+   With the tail from the core and the folding sources still at a fixed 245 uA, the cascode branch carried 136 uA at tt and more cold. The phase margin rose to 59 deg and above everywhere, but the gain fell to 48.9 dB at tt and 44.3 dB at ss_cold, so the fixed part of the folding current has to stay near the cascode branch's own need.
+
+Tracking reference in triode
+   The tracking PMOS reference first had an NMOS cascode with its gate on NCB, as the fixed reference has. NCB sits near 0.45 V, which left the mirror device 86 mV of drain voltage hot, so it gave 28 % less than its diode. The folding sources then gave less than half the tail at ss with low passives, 1.08 V and 125 C, the cascode branch starved and both outputs fell to 0.11 V. The cascode was removed, since the mirror's drain already sits near the PMOS diode voltage.
+
+Split of the folding current
+   The folding sources are split into a tracking part (xm3t, xm4t, 12 times the core current, three quarters of half the tail) and a fixed part from IBIAS (xm3, xm4, 96 uA). The cascode branch then carries about 60 uA at tt, more cold, where the phase margin is least, and less hot, where the gain is least, and it keeps at least the 30 uA of the fixed sinks at every corner. The fixed sinks were cut from 40 uA to 30 uA for that reason. An exact half-tail tracking part (16 times) put the cascode branch at 85 uA and the gain at 49.5 dB at tt. With the split, the loop rows held at every corner and crossing with the first drawn layout (``signoff run signoff/integrator.toml``): unity gain 202.1 MHz at the least, with low passives at 1.08 V and 125 C, phase margin 60.07 deg at the least, CMFB margin 66.8 deg at the least.
+
+Start-up without its start-up device
+   With the gate of xms3 tied to VSS, the core still left its zero-current state through leakage at tt (837 ns) and ff_hot (316 ns), but not within the 3 us of the start-up bench at ss_cold, where the tracking diode stayed at 0.074 V (merged extraction with the bias schematic added, ``startup`` at tt, ss_cold and ff_hot). The start-up bench therefore also reads the tracking diode at the end of its window and counts a copy below 0.15 V as never settled, so the output common mode alone, which the fixed IBIAS part of the amplifier can still hold, can't pass a dead bias. The planted fault ``tests/faults/bias_startup.patch`` is caught there.
+
+Start-up bench memory
+   The integrator's start-up bench saved every node, which took 150 CPU-s at its slowest corner and about 2 GB for a 10 us ramp. It now saves the outputs, references and tracking diodes only and takes 48 CPU-s at tt. The 10 us ramp runs on the bias cell alone (``bias_startup``), three copies from zero current, from the zero-current state held until the supply is up, and from the core driven hard on, in 2 to 3 CPU-s a corner. Every copy settled within 2 % of its final current 10.6 us to 10.7 us after the ramp started, the three final currents within 0.0001 %.
+
+Gain and headroom hot at the low supply
+   The OTA gain at 1.08 V and 125 C stayed under 50 dB with the split (46.95 dB at ff, 47.26 dB at ss), and at ss with low passives at +-0.32 V it was 44.3 dB, with the folding sources 37 mV inside triode. Three attempts were made on the merged extraction of the drawn amplifier with the changed devices edited into it and the schematic changed to match (``signoff sim`` of the gain and headroom benches at the crossings), each with the loop rows beside it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Gain at 1.08 V, 125 C, ff and ss (dB)
+        - Gain and headroom, low passives, +-0.32 V
+        - Other effect
+      * - xrpc from 62 um to 76 um, more drain voltage for the folding sources
+        - 48.1, 46.4
+        - 47.5 dB, -11 mV
+        - operating points at ss_cold found a second state
+      * - tracking sources from 14 to 18 fingers (kept)
+        - 48.3, 47.6
+        - 46.8 dB, -19.6 mV
+        - unity gain 205.2 MHz and phase margin 58.9 deg at the least
+      * - both
+        - 48.7, 47.2
+        - 48.0 dB, -7.4 mV
+        - operating points at ss_cold and ff with high passives found a second state
+
+   A 5 % higher core current (xrg of 26.5 um) brought the least unity gain to 208 MHz with the same gains, but its operating points also failed at ss_cold. The misses have one cause. At ss with low passives, 1.08 V and 125 C, an output at +0.16 V about the 0.5375 V common mode leaves 0.3825 V for the PMOS source and cascode, and one at -0.16 V leaves 0.3775 V for the NMOS cascode and sink. The four saturation voltages there are 165 mV to 200 mV in the kit's model, so the four devices need about 0.93 V with their 50 mV margins against 0.76 V available. No sizing of a four-high folded cascode closes that at 1.08 V while the loop keeps its unity gain. A lower output swing (a larger Cint) or a second gain stage would. The rows stay on ``signoff/pending``.
+
+Operating points with the new bias
+   With the constant-gm core and its start-up devices, the integrator has more than one DC solution, and ngspice's gmin and source stepping sometimes failed. Its fallback, a pseudo-transient from zero, starts the benches' servos from zero, since they hold their level on a 1 F capacitor, and so it lands in a state with both outputs at a rail. Under KLU the clock-high operating point of the loop bench, where the comparator's latch sits at its balance, diverged at ss, 1.32 V and -40 C, with either passive corner, on both netlists. The sparse solver converges there, and the loop bench now selects it. The gain and headroom benches check the level that the servo reached, solve again with a wider servo span when it is missed by more than 5 mV, and stop with an error when it is still missed, so a wrong state can't give a figure.
+
 Comparator
 ----------
 
@@ -86,7 +141,7 @@ Switch on-resistance
 Crossings
 ---------
 
-The short benches ran once at the crossings that the locked corners miss, on the extracted integrator and comparator (``make crossings``, which calls ``signoff sim benches/crossings.toml ... --out build/crossings/...``). The low-passives corner is ss at 1.08 V and -40 C with bcs resistors and capacitors, and the high-passives corner is ff at 1.32 V and 125 C with wcs. The worst figure of the two comparator clock states is given for the loop.
+The integrator's loop and gain benches ran at the crossings that the locked corners miss, on Magic's extraction of the drawn integrator with the constant-gm bias (``signoff sim signoff/integrator.toml loop gain headroom --samples 0`` with ``--corner ss_cold,ff_hot --at vdd=1.08 --at temp=125``, ``--corner ss_cold,ff_hot --at vdd=1.32 --at temp=-40``, and the passive corners with their own ``--at``, on the sources of this change). The low-passives corner is ss at 1.08 V and -40 C with bcs resistors and capacitors, and the high-passives corner is ff at 1.32 V and 125 C with wcs. Each figure is the worst of the two comparator clock states, and the gain the worst of 0 and +-0.30 V.
 
 .. list-table::
    :header-rows: 1
@@ -96,64 +151,65 @@ The short benches ran once at the crossings that the locked corners miss, on the
      - Phase margin (deg)
      - CMFB margin (deg)
      - OTA gain (dB)
-     - Decision (ns)
-     - Reset switch (Ohm)
-     - Start-up (ns)
    * - ss, 1.08 V, 125 C
-     - 204.9
-     - 60.4
-     - 67.2
-     - 47.5
-     - 1.16
-     - 961
-     - 326
+     - 207.5
+     - 59.17
+     - 79.3
+     - 47.56
    * - ff, 1.08 V, 125 C
-     - 203.0
-     - 62.1
-     - 55.4
-     - 47.8
-     - 0.77
-     - 460
-     - 293
+     - 220.1
+     - 59.63
+     - 71.6
+     - 48.25
    * - ss, 1.32 V, -40 C
-     - 338.0
-     - 56.1
-     - 79.6
-     - 56.8
-     - 0.77
-     - 551
-     - 328
+     - 286.3
+     - 60.42
+     - 77.3
+     - 54.4
    * - ff, 1.32 V, -40 C
-     - 337.5
-     - 56.3
-     - 71.9
-     - 57.7
-     - 0.52
-     - 328
-     - 282
-   * - ss, low passives
-     - 306.5
-     - 57.9
-     - 68.4
-     - 52.6
-     - not read
-     - 1,318
-     - 304.2 (see Start-up with low passives)
-   * - ff, high passives
-     - 227.6
-     - 59.6
-     - 71.1
-     - 53.2
-     - not read
-     - 380
-     - 350
+     - 319.0
+     - 58.82
+     - 72.6
+     - 55.7
+   * - ss, low passives, 1.08 V, -40 C
+     - 278.7
+     - 59.74
+     - 70.8
+     - 51.53
+   * - ss, low passives, 1.08 V, 125 C
+     - 204.9
+     - 60.56
+     - 71.7
+     - 46.83
+   * - ss, low passives, 1.32 V, -40 C
+     - 303.8
+     - 59.50
+     - 71.3
+     - 54.6
+   * - ff, high passives, 1.32 V, 125 C
+     - 234.1
+     - 58.75
+     - 81.2
+     - 53.37
+   * - ff, high passives, 1.08 V, 125 C
+     - 219.0
+     - 58.99
+     - 80.3
+     - 47.54
+   * - ff, high passives, 1.32 V, -40 C
+     - 301.2
+     - 59.72
+     - 78.6
+     - 55.2
 
-The DAC edge difference stays within 20.4 ps at the first four crossings. Two misses were found and are kept as rows of ``signoff/integrator.toml``: the OTA gain hot at 1.08 V (see Folded-cascode headroom at 1.08 V) and the unity gain with low passives, ss transistors, 1.08 V and 125 C, which is 189.7 MHz, because the low Cint lowers the feedback factor against the input-pair capacitance. That second case stays missed after three recorded attempts (see Unity gain with low passives, hot at the low supply). The comparator and DAC benches at the two passive corners were stopped before they printed, and the 80 MHz conversion at ss, 1.08 V and 125 C (R5) was stopped unfinished, so neither is recorded.
+The unity gain spreads by 1.60 times over these crossings and the locked corners, from 204.9 MHz to 327.2 MHz, against 1.8 times on the fixed bias. At ss, 1.08 V and high passives it falls from 264.5 MHz at -40 C to 207.5 MHz at 125 C, against 320.7 MHz to 204.9 MHz on the fixed bias. It still falls hot, because the tracking sources carry only three quarters of the tail's rise and the cascode branch, whose transconductance sets the folding pole, loses current hot by design. Every loop row holds at every crossing. The OTA gain misses 50 dB hot at 1.08 V (see Gain and headroom hot at the low supply). The comparator, the DAC and the reset switch did not change, and their crossing figures of the fixed-bias design (comparator decision 1.16 ns at ss, 1.08 V, 125 C, reset switch 1,318 Ohm at ss with low passives, DAC edge difference within 20.4 ps, from the crossing runs made before this change) were not run again.
 
 Mismatch
 --------
 
-``make montecarlo`` runs 30 fixed-seed samples of the OTA offset (``gain`` bench, tt) and 10 of the repeat bench at tt. The offset run gave a mean of -0.003 mV, a sigma of 0.727 mV (as signoff prints it, 0.715 mV over the population) and a worst sample of 1.34 mV (``build/montecarlo/offset``), on the integrator schematic without wire loads and the extracted comparator. The sigma is 4 % over the 0.7 mV budget of the plan, so the converter offset budget (twice the OTA offset) is about 1.1 LSB at 3 sigma. The ten repeat samples (``signoff sim signoff/adc.toml repeat --corner tt --samples 10``, the second line of ``make montecarlo``, on the sources of commit ebad63c) gave a code error of 0 in nine samples and 1 LSB in sample 6 (mean 0.1 LSB, sigma 0.3 LSB, worst 1 LSB, against 2 LSB), and equal codes in every sample (difference 0). The preset across the capacitors was 0.398 V to 0.400 V, and the residue after each reset -1.24 mV to -0.96 mV, the same within 0.041 mV for the two conversions of a sample.
+``make montecarlo`` runs 30 fixed-seed samples of the OTA offset (``gain`` bench, tt) on the merged netlist of the converter and on Magic's netlist of the integrator, and 10 samples of the repeat bench at tt. With the constant-gm bias and the drawn integrator, the merged netlist gave a sigma of 0.724 mV (mean 0.005 mV, worst 1.55 mV, ``signoff sim signoff/adc.toml gain --corner tt --samples 30``) and Magic's netlist 0.508 mV (mean -0.102 mV, worst 0.98 mV, ``signoff sim signoff/integrator.toml gain --corner tt --samples 30``), as signoff prints the sample sigma. The merge keeps the kit's 1/sqrt(m w l) scaling of the threshold and mobility mismatch, but the kit draws the width and length offsets once an instance, so a merged device of m fingers carries sqrt(m) times the width and length spread of Magic's fingers (4.2 times on the folding sources with 18 fingers, 4 times on the input pair). The merged figure is therefore high, on the safe side, and Magic's figure is the one to compare with the 0.7 mV budget. The repeat samples below were not run again with the constant-gm bias.
+
+Before the constant-gm bias, the offset run gave a mean of -0.003 mV, a sigma of 0.727 mV (as signoff prints it, 0.715 mV over the population) and a worst sample of 1.34 mV (``build/montecarlo/offset``), on the integrator schematic without wire loads and the extracted comparator. The sigma is 4 % over the 0.7 mV budget of the plan, so the converter offset budget (twice the OTA offset) is about 1.1 LSB at 3 sigma. The ten repeat samples (``signoff sim signoff/adc.toml repeat --corner tt --samples 10``, the second line of ``make montecarlo``, on the sources of commit ebad63c) gave a code error of 0 in nine samples and 1 LSB in sample 6 (mean 0.1 LSB, sigma 0.3 LSB, worst 1 LSB, against 2 LSB), and equal codes in every sample (difference 0). The preset across the capacitors was 0.398 V to 0.400 V, and the residue after each reset -1.24 mV to -0.96 mV, the same within 0.041 mV for the two conversions of a sample.
 
 Layout
 ------
@@ -196,6 +252,11 @@ Reset held from time zero
 
 Path of the cosimulated controller
    ngspice lowers the case of the path given in ``sim_args``. In a clone whose path held capitals, the smoke test's Icarus run found no file, every controller output stayed at 0 V and the test read code 0. The test now links the controller beside its deck and names it by a lower-case relative path, as ``signoff`` does for the benches.
+
+Over-range recovery
+-------------------
+
+``make overrange`` converts +0.75 V or -0.75 V differential and at once the centre of code 128, with the sensor stepping by a current into each input pin on the clock edge that starts phase 1 of the second conversion, 40 % to 44 % into its reset (``benches/overrange.sp``, ``signoff sim benches/overrange.toml overrange --corner tt,ss_cold,ff_hot --at overrange_sign=-1,1``, on the sources of this change, 16.8 minutes on 8 cores). Every first code was 0 or 255 and every second code 128, exact. The differential output when the second reset opened was within 2.9 mV of zero, but the common-mode loop had not recovered: its output sat 43 mV to 50 mV low at tt and 113 mV to 117 mV low at ff_hot against the first conversion's start, and 11 mV to 12 mV high at ss_cold. The comparator decides on the differential output, and the code did not move in any run, so the circuit was left as it is. How long the common mode takes to settle after the reset was not measured. A code point away from mid-scale (16 after +0.75 V and 240 after -0.75 V) at tt on the fixed-bias design was exact as well.
 
 Converter benches
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. A reading of the drawn core gave W3, and a review of the plan's later changes X3. Each finding is listed below with the test or run that covers it.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. A reading of the drawn core gave W1 to W6, a review of the plan's later changes X1 to X4, and a run and reading of the drawn integrator inside the converter Y0 to Y3. The table lists those that the design has covered so far, with W1, W2, X2 and Y0 to Y3 covered by the constant-gm bias and the changes made with it. W4 to W6, X1, X4 and Y1 belong to the loop-delay work and are not entered yet. Each finding is listed below with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,33 @@ The architecture was reviewed before design work by reviewers who had only the s
      - Nine agreement conversions and the drawn integrator at 1.5 times the schematic's CPU would make about 7,100 transistor cycles, over the 30-minute aim on eight cores and about 110 CPU minutes on two.
      - Mid-scale at every corner and the two end codes at ss_cold and ff_hot only, seven agreement conversions. The drawn integrator is simulated through Magic's netlist with its parallel fingers merged, under the KLU solver, at 1.05 times the schematic's CPU at tt.
      - The CI wall time recorded in the README: 1,644 s (27.4 minutes) for the whole ``.ci/run`` on a clean clone of commit 1bd7001 on 8 cores, with about 8,500 s of transistor conversions.
+   * - W2
+     - medium
+     - The loop phase margin at ff with high passives, 1.32 V and -40 C was 55.56 deg on the extracted integrator with a fixed bias, 0.56 deg above the row, and no corner of the project held that crossing.
+     - The input pair's current comes from a constant-gm bias and the folding current is split, so the cascode branch gains current cold. ``signoff/integrator.toml`` has the corner ff_passives_high (ff, 1.32 V, 125 C, high passives).
+     - ``loop_phase_margin_passives_high_cold`` at ff with high passives, 1.32 V and -40 C, and ``loop_phase_margin_passives_low_cold`` at ss with low passives, 1.32 V and -40 C, both on Magic's extraction of the integrator. They read 59.7 deg and 59.5 deg (design notes, Crossings).
+   * - X2
+     - high
+     - A constant-gm current rises with temperature and with low passives, so the PMOS folding devices lose headroom at ss with low passives, 1.08 V and 125 C, where the gain row already missed, at outputs of +-0.32 V differential, which no row held.
+     - Only the tail and three quarters of half the tail track the bias. The fixed part of the folding current and the sinks stay on IBIAS, and the tracking sources are wide. Three attempts are recorded in the design notes, and the analysis there shows the 50 mV margin out of reach for a four-high folded cascode at 1.08 V.
+     - ``folded_cascode_headroom_passives_low_hot`` and ``ota_gain_wide_passives_low_hot`` in ``signoff/integrator.toml`` (``benches/headroom.sp``, ``measure/headroom.py``), both missed and on ``signoff/pending``. They read -19.6 mV and 46.4 dB.
+   * - Y0
+     - high
+     - ``.ci/run`` failed by chance when two layout scripts started together, because the kit's PCell library writes and deletes one module in the shared temporary directory.
+     - Every layout script makes a temporary directory of its own before it imports the library and removes it at exit.
+     - ``tests/test_layout_parallel.py`` builds the three layouts side by side four times and fails on any error. Without the change it failed in four of five runs here.
+   * - Y2
+     - medium
+     - A 10 us supply ramp on the whole integrator took 755 CPU-s at tt with a 1.97 GB peak, because the start-up bench saved every node.
+     - The bias cell alone takes the 10 us ramp, from zero current and from either rail, at every corner. The integrator's start-up bench keeps its short ramp, saves only the nodes it measures, and fails a copy whose bias never started.
+     - ``bias_startup`` and ``bias_startup_states`` (``measure/bias_startup.py`` around ``benches/bias_startup.sp``), and ``startup``, all in ``signoff/integrator.toml``. The planted fault ``tests/faults/bias_startup.patch`` is caught by ``startup``. Every copy of the bias settled within 2 % in 10.6 us to 10.7 us from the start of the ramp, and the integrator's start-up bench takes 48 CPU-s at tt instead of 150 s.
+   * - Y3
+     - low
+     - The finger merge keeps the kit's 1/sqrt(m w l) scaling of the threshold and mobility mismatch but draws the width and length offsets once a merged device, so the merged netlist overstates part of the OTA offset spread.
+     - Stated in the design notes. The converter keeps the merged netlist, whose error is on the safe side, and ``signoff/integrator.toml`` holds the offset row on Magic's netlist as well.
+     - ``ota_offset`` in both configurations, and ``make montecarlo``, which now runs the offset on both netlists. Over 30 samples at tt the merged netlist gave a sigma of 0.72 mV and Magic's 0.51 mV.
+   * - W1
+     - medium
+     - An input beyond full scale drives the integrator outputs towards the rails, and the common-mode loop's slow node must recover within the 50 ns reset, or the next code is wrong.
+     - No change was needed. The pair was run again after the bias change, with the sensor stepping inside the second conversion's reset.
+     - ``make overrange`` (``benches/overrange.sp``, outside CI): at tt, ss_cold and ff_hot, from -0.75 V and from +0.75 V, the first code was 0 or 255 and the second the exact code 128 in all six runs (design notes, Over-range recovery).

@@ -65,28 +65,55 @@ def codes(table):
 
 
 def read_log(path):
-    """The settings that the deck printed, as name = number lines."""
+    """The settings that the deck printed, as name = number lines, with the first conversion's own input or None."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
-    found = dict(re.findall(r"(?m)^(input_diff_v|conversions)\s*=\s*(\S+)", path.read_text()))
+    found = dict(re.findall(r"(?m)^(input_diff_v|conversions|first_input_diff_v)\s*=\s*(\S+)", path.read_text()))
     try:
-        return float(found["input_diff_v"]), int(float(found["conversions"]))
+        input_diff_v, conversions = float(found["input_diff_v"]), int(float(found["conversions"]))
     except (KeyError, ValueError):
         raise MeasurementError(f"{path} gives no input_diff_v and conversions") from None
+    if "first_input_diff_v" not in found:
+        return input_diff_v, conversions, None
+    try:
+        first_input_diff_v = float(found["first_input_diff_v"])
+    except ValueError:
+        raise MeasurementError(f"{path} gives no number for first_input_diff_v") from None
+    if not math.isfinite(first_input_diff_v):
+        raise MeasurementError(f"{path} gives first_input_diff_v = {first_input_diff_v}")
+    return input_diff_v, conversions, first_input_diff_v
+
+
+def ideal_codes(input_diff_v, conversions, first_input_diff_v=None):
+    """Ideal code of each conversion, the first one taken at its own input where the deck gives one."""
+    ideal = [ideal_code(input_diff_v)] * conversions
+    if first_input_diff_v is not None:
+        if conversions < 2:
+            raise MeasurementError("a first conversion with its own input needs a later conversion")
+        ideal[0] = ideal_code(first_input_diff_v)
+    return ideal
 
 
 def figures(folder):
     folder = Path(folder)
-    input_diff_v, expected = read_log(folder / "run.log")
+    input_diff_v, expected, first_input_diff_v = read_log(folder / "run.log")
     found = codes(read_table(folder / "codes.txt"))
     if len(found) != expected:
         raise MeasurementError(f"{len(found)} conversions ended, {expected} were expected")
-    ideal = ideal_code(input_diff_v)
-    lines = [f"ideal_code = {ideal}"]
+    ideal = ideal_codes(input_diff_v, expected, first_input_diff_v)
+    errors = [abs(code - target) for code, target in zip(found, ideal)]
+    if first_input_diff_v is None:
+        lines = [f"ideal_code = {ideal[0]}"]
+    else:
+        lines = [f"ideal_code = {target}" for target in ideal]
     lines += [f"code = {code}" for code in found]
-    lines += [f"code_error_lsb = {abs(code - ideal)}" for code in found]
-    if expected > 1:
+    lines += [f"code_error_lsb = {error}" for error in errors]
+
+    # a conversion after one at another input is judged on its own, as the recovery from the first
+    if first_input_diff_v is not None:
+        lines += [f"recovery_error_lsb = {error}" for error in errors[1:]]
+    elif expected > 1:
         lines.append(f"code_difference_lsb = {max(found) - min(found)}")
     return lines
 

@@ -4,7 +4,7 @@ import pytest
 from measure import conversion
 
 
-def write_run(folder, pulses, input_diff_v=0.0, conversions=None, period=25e-9):
+def write_run(folder, pulses, input_diff_v=0.0, conversions=None, period=25e-9, first_input_diff_v=None):
     """A codes.txt with one VALID pulse per (start, code), and the run.log lines that the deck prints."""
     time = numpy.arange(0, (max(start for start, _ in pulses) + 4) * period, period / 10)
     columns = {"valid": numpy.zeros_like(time)}
@@ -20,7 +20,8 @@ def write_run(folder, pulses, input_diff_v=0.0, conversions=None, period=25e-9):
     text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows)
     (folder / "codes.txt").write_text(text + "\n")
     count = len(pulses) if conversions is None else conversions
-    (folder / "run.log").write_text(f"noise\ninput_diff_v = {input_diff_v}\nconversions = {count}\n")
+    first = "" if first_input_diff_v is None else f"first_input_diff_v = {first_input_diff_v}\n"
+    (folder / "run.log").write_text(f"noise\ninput_diff_v = {input_diff_v}\nconversions = {count}\n{first}")
 
 
 def test_ideal_code_at_known_inputs():
@@ -53,6 +54,41 @@ def test_error_is_a_magnitude(tmp_path):
     assert "code_error_lsb = 2" in conversion.figures(tmp_path)
     write_run(tmp_path, [(10, 34)], input_diff_v=32.5 / 256 - 0.5)
     assert "code_error_lsb = 2" in conversion.figures(tmp_path)
+
+
+def test_recovery_judged_against_own_ideal_codes(tmp_path):
+    write_run(tmp_path, [(10, 255), (20, 126)], input_diff_v=128.5 / 256 - 0.5, first_input_diff_v=0.75)
+    lines = conversion.figures(tmp_path)
+    assert lines[:2] == ["ideal_code = 255", "ideal_code = 128"]
+    assert lines[4:6] == ["code_error_lsb = 0", "code_error_lsb = 2"]
+    assert "recovery_error_lsb = 2" in lines
+    assert not any(line.startswith("code_difference_lsb") for line in lines)
+    write_run(tmp_path, [(10, 3), (20, 240)], input_diff_v=240.5 / 256 - 0.5, first_input_diff_v=-0.75)
+    lines = conversion.figures(tmp_path)
+    assert lines[:2] == ["ideal_code = 0", "ideal_code = 240"]
+    assert "code_error_lsb = 3" in lines and "recovery_error_lsb = 0" in lines
+
+
+def test_recovery_error_follows_the_second_conversion_in_both_orders(tmp_path):
+    write_run(tmp_path, [(10, 252), (20, 128)], first_input_diff_v=0.75)
+    lines = conversion.figures(tmp_path)
+    assert "code_error_lsb = 3" in lines and "recovery_error_lsb = 0" in lines
+    write_run(tmp_path, [(10, 255), (20, 125)], first_input_diff_v=0.75)
+    lines = conversion.figures(tmp_path)
+    assert "code_error_lsb = 0" in lines and "recovery_error_lsb = 3" in lines
+
+
+def test_recovery_without_a_second_conversion_fails(tmp_path):
+    write_run(tmp_path, [(10, 255)], first_input_diff_v=0.75)
+    with pytest.raises(conversion.MeasurementError):
+        conversion.figures(tmp_path)
+
+
+def test_garbled_first_input_fails(tmp_path):
+    for garbled in ("0.75V?", "nan"):
+        write_run(tmp_path, [(10, 255), (20, 128)], first_input_diff_v=garbled)
+        with pytest.raises(conversion.MeasurementError):
+            conversion.figures(tmp_path)
 
 
 def test_missing_conversion_fails(tmp_path):
