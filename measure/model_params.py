@@ -44,7 +44,8 @@ CLEAN_LEVEL = 0.2
 MIN_EDGES = 3
 
 # a failed gmin or source stepping is a warning that ngspice recovers from, and reports as an error when it can't
-FATAL = re.compile(r"(?im)^(?!\s*warning:).*(\berror\b|\babort|timestep too small|\bfailed\b).*$")
+# the kit's osdi models print their own warnings unterminated, so a warning can start in the middle of a line
+FATAL = re.compile(r"(?im)^(?!.*warning:).*(\berror\b|\babort|timestep too small|\bfailed\b).*$")
 
 
 class ParameterError(Exception):

@@ -393,7 +393,14 @@ def test_log_errors(line):
 def test_log_warnings_pass():
     model_params.check_log("deck", (CASES / "model_gain.log").read_text()
                            + "OSDI(debug) n.xdut.xrinp1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
-                           + "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n")
+                           + "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                           + "OSDI(debug) n.xdut.x242.nr1: WARNINGWarning: Dynamic gmin stepping failed\n")
+
+
+def test_log_error_after_a_warning_fails():
+    with pytest.raises(ParameterError):
+        model_params.check_log("deck", "OSDI(debug) n.xdut.x242.nr1: WARNING: V(i1,c) voltage is greater\n"
+                                       "Error: Transient op failed, timestep too small\n")
 
 
 def fake_ngspice(folder, script):
