@@ -1,7 +1,7 @@
 Incremental delta-sigma ADC, 8 bit, IHP SG13G2
 ==============================================
 
-The macro is an 8-bit incremental analog-to-digital converter for a microcontroller on IHP SG13G2. It converts a slow differential sensor voltage of ±0.5 V around 0.6 V, driven from a 1 kΩ source, at 153.8 kS/s from a 40 MHz clock and a 1.2 V core. The modulator is a first-order continuous-time delta-sigma loop: a fully differential RC integrator around a folded-cascode OTA with continuous-time common-mode feedback, a double-tail latched comparator with an SR output latch, a TSPC flip-flop and a two-level resistive feedback DAC. The integrating capacitors are reset before every conversion, so a fixed input always gives the same code. A synthesised controller counts the ones of 256 clock periods and latches the code.
+The macro is an 8-bit incremental analog-to-digital converter for a microcontroller on IHP SG13G2. It converts a slow differential sensor voltage of ±0.5 V around 0.6 V, driven from a 1 kΩ source, at 153.8 kS/s from a 40 MHz clock and a 1.2 V core. The modulator is a first-order continuous-time delta-sigma loop: a fully differential RC integrator around a folded-cascode OTA with continuous-time common-mode feedback and a constant-gm bias for its input pair, a double-tail latched comparator with an SR output latch, a TSPC flip-flop and a two-level resistive feedback DAC. The integrating capacitors are reset before every conversion, so a fixed input always gives the same code. A synthesised controller counts the ones of 256 clock periods and latches the code.
 
 Block diagram
 -------------
@@ -121,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit 1bd7001 (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner. "Converter" is the converter configuration, where the integrator, the comparator and the DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged) and the flip-flop is a schematic with estimated wire loads. "Block" is each drawn block alone, extracted by Magic finger by finger, and the integrator's corners there include ss with low passives. Run B is the schematic loop run at ss with low passives, 1.08 V and 125 C. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) on the integrator schematic, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch). Neither has been run again with the drawn integrator in the converter.
+The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit f85f662 (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner. "Converter" is the converter configuration, where the integrator, the comparator and the DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged) and the flip-flop is a schematic with estimated wire loads. "Block" is each drawn block alone, extracted by Magic finger by finger, and the integrator's corners there include ss with low passives and ff with high passives. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist, and ``make overrange`` gave exact codes after an input of ±0.75 V at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery).
 
 .. list-table::
    :header-rows: 1
@@ -137,82 +137,130 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Loop unity-gain frequency (MHz)
      - at least 200
      -
-     - 216.6
-     - 216.6
-     - ff_hot
-     - 8 %
+     - 238.5
+     - 234.1
+     - ff with high passives
+     - 17 %
      - met
    * - Loop phase margin (deg)
      - at least 55
      -
-     - 56.84
-     - 56.84
-     - ss_cold
-     - 3 %
+     - 58.82
+     - 58.75
+     - ff with high passives
+     - 7 %
      - met
    * - CMFB loop phase margin (deg)
      - at least 45
      -
-     - 58.75
-     - 58.75
-     - ff_hot
-     - 31 %
+     - 73.89
+     - 70.79
+     - ss with low passives
+     - 57 %
      - met
    * - Loop unity gain, ss and ff at 1.08 V and 125 C (MHz, project row)
      - at least 200
      -
      -
-     - 203.0
-     - ff, 1.08 V, 125 C
-     - 1.5 %
-     - met
-   * - Loop phase margin, ss and ff at 1.32 V and -40 C (deg, project row)
-     - at least 55
-     -
-     -
-     - 56.05
-     - ss, 1.32 V, -40 C
-     - 2 %
-     - met
-   * - CMFB phase margin, ss and ff at 1.08 V and 125 C (deg, project row)
-     - at least 45
-     -
-     -
-     - 55.4
-     - ff, 1.08 V, 125 C
-     - 23 %
+     - 207.5
+     - ss, 1.08 V, 125 C
+     - 3.8 %
      - met
    * - Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row)
      - at least 200
      -
      -
-     - 189.7 (225.2 on the schematic, run B)
+     - 204.9
      - ss, low passives
-     - -5 %
-     - missed after three attempts, pending
+     - 2.5 %
+     - met
+   * - Loop unity gain, ff with high passives, 1.08 V, 125 C (MHz, project row)
+     - at least 200
+     -
+     -
+     - 219.0
+     - ff, high passives
+     - 9.5 %
+     - met
+   * - Loop phase margin, ss and ff at 1.32 V and -40 C (deg, project row)
+     - at least 55
+     -
+     -
+     - 58.82
+     - ff, 1.32 V, -40 C
+     - 7 %
+     - met
+   * - Loop phase margin, ff with high passives, 1.32 V, -40 C (deg, project row)
+     - at least 55
+     -
+     -
+     - 59.72
+     - ff, high passives
+     - 9 %
+     - met
+   * - Loop phase margin, ss with low passives, 1.32 V, -40 C (deg, project row)
+     - at least 55
+     -
+     -
+     - 59.50
+     - ss, low passives
+     - 8 %
+     - met
+   * - CMFB phase margin, ss and ff at 1.08 V and 125 C (deg, project row)
+     - at least 45
+     -
+     -
+     - 71.63
+     - ff, 1.08 V, 125 C
+     - 59 %
+     - met
    * - OTA gain at 0 and ±0.30 V (dB, project row)
      - at least 50
      -
      -
-     - 52.6
-     - ss, low passives
-     - 5 %
+     - 51.20
+     - ss_cold
+     - 2.4 %
      - met
    * - OTA gain, ss and ff at 1.08 V and 125 C (dB, project row)
      - at least 50
      -
      -
-     - 47.5
+     - 47.56
      - ss, 1.08 V, 125 C
-     - -5 %
+     - -4.9 %
+     - missed after three attempts on each bias, pending
+   * - Folded-cascode headroom over Vdsat, ss with low passives, 1.08 V, 125 C, ±0.32 V (mV, project row)
+     - at least 50
+     -
+     -
+     - -19.6
+     - folding sources
+     -
      - missed after three attempts, pending
-   * - Start-up, output common mode within 20 mV (ns)
+   * - OTA gain at 0 and ±0.32 V, same crossing (dB, project row)
+     - at least 50
+     -
+     -
+     - 46.35
+     - ss, low passives
+     - -7.3 %
+     - missed after three attempts, pending
+   * - Start-up, output common mode within 20 mV, bias live (ns)
      - at most 1000
      -
-     - 328.4
-     - 328.4
-     - ff_hot
-     - 67 %
+     - 476.3
+     - 476.2
+     - ss_cold
+     - 52 %
+     - met
+   * - Bias cell alone after a 10 µs ramp, within 2 % from either rail (µs, project row)
+     - at most 12
+     -
+     -
+     - 10.70 (schematic)
+     - ss_cold
+     - 11 %
      - met
    * - Comparator decision at 10 mV overdrive (ns)
      - at most 2
@@ -225,8 +273,8 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Reset switch on-resistance (Ohm, project row)
      - at most 2000
      -
-     - 1290.7
-     - 1318.1
+     - 1284.9
+     - 1311.4
      - ss, low passives
      - 34 %
      - met
@@ -249,10 +297,10 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Power, supply and references, 40 MHz (mW)
      - at most 1.5
      -
-     - 0.666
+     - 0.688
      -
      - tt, code 128
-     - 56 %
+     - 54 %
      - met
    * - Code error, preset then repeat, 2 mismatch samples (LSB)
      - at most 2
@@ -281,10 +329,10 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - OTA offset, 2 mismatch samples (mV, project row)
      - within ±2.1
      -
-     - -0.72
-     -
+     - -1.47
+     - -0.69
      - tt
-     - 66 %
+     - 30 %
      - met
    * - Own LU.b and wide-line spacing count (project row)
      - 0
@@ -304,11 +352,11 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - met
    * - DNL over all 256 codes (LSB)
      - at most 0.5
-     - 0.25
+     - 0.23
      -
      -
      - ss_cold
-     - 50 %
+     - 55 %
      - met
    * - Model against transistors, centre of code 128 (LSB)
      - at most 1
@@ -354,9 +402,9 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at most 1.5
      -
      -
-     - 0.787
+     - 0.809
      - tt and the flow's fast corner
-     - 48 %
+     - 46 %
      - met
 
 Noise
@@ -376,12 +424,12 @@ The input-referred noise is an estimate, because ngspice has no periodic noise a
    * - Share of the noise power at 100 kHz from the integrator's poly resistors
      - 89 %
 
-The resistors dominate, as expected of 100 kΩ input paths, and the noise is far below one LSB (3.9 mV).
+The resistors dominate, as expected of 100 kΩ input paths, and the noise is far below one LSB (3.9 mV). The noise estimate was made on the fixed-bias design and has not been run again with the constant-gm bias.
 
 Curves
 ------
 
-Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 1bd7001), and the run folder is printed under the curve.
+Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 1bd7001), and the run folder is printed under the curve. The transfer, loop-gain and decision-time curves are those of the fixed-bias design and have not been drawn again with the constant-gm bias. The layout picture is of the present design.
 
 .. image:: transfer.png
    :alt: Transfer curve, INL and DNL of the model at tt, ss_cold and ff_hot
@@ -392,7 +440,7 @@ Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet
 .. image:: decision-time.png
    :alt: Decision time of the extracted comparator against overdrive
 
-The layouts of the integrator (84 µm by 235 µm), the comparator (27 µm by 20 µm) and the feedback DAC (16 µm by 24.5 µm), drawn by ``doc/plot_layout.py`` from the GDS that ``make layout`` writes:
+The layouts of the integrator (84 µm by 255 µm), the comparator (27 µm by 20 µm) and the feedback DAC (16 µm by 24.5 µm), drawn by ``doc/plot_layout.py`` from the GDS that ``make layout`` writes:
 
 .. image:: integrator-layout.png
    :alt: Integrator layout
@@ -424,20 +472,20 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - ss_cold
      - ff_hot
    * - OTA gain at -0.3, 0 and +0.3 V (dB)
-     - 54.4, 55.0, 54.4
-     - 52.8, 54.0, 52.7
-     - 52.7, 53.4, 52.7
+     - 53.4, 54.0, 53.4
+     - 51.2, 52.3, 51.2
+     - 52.8, 53.5, 52.8
    * - OTA offset (mV)
-     - 0.001
-     - 0.001
+     - 0.002
+     - 0.002
      - 0.002
    * - Loop unity gain (MHz)
-     - 275.1
-     - 320.7
-     - 216.6
+     - 265.0
+     - 264.6
+     - 238.5
    * - (Rs + Rin) Cint (ns)
-     - 101.8
-     - 121.9
+     - 101.9
+     - 122.1
      - 84.3
    * - (Rdac + Ron) / (Rs + Rin)
      - 0.9983
@@ -460,8 +508,8 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - 5.28, 5.28
      - 2.92, 2.89
    * - INL, DNL (LSB)
-     - 0.31, 0.18
-     - 0.36, 0.25
+     - 0.34, 0.18
+     - 0.39, 0.23
      - 0.44, 0.15
 
 A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``, and

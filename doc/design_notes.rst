@@ -256,7 +256,7 @@ Path of the cosimulated controller
 Over-range recovery
 -------------------
 
-``make overrange`` converts +0.75 V or -0.75 V differential and at once the centre of code 128, with the sensor stepping by a current into each input pin on the clock edge that starts phase 1 of the second conversion, 40 % to 44 % into its reset (``benches/overrange.sp``, ``signoff sim benches/overrange.toml overrange --corner tt,ss_cold,ff_hot --at overrange_sign=-1,1``, on the sources of this change, 16.8 minutes on 8 cores). Every first code was 0 or 255 and every second code 128, exact. The differential output when the second reset opened was within 2.9 mV of zero, but the common-mode loop had not recovered: its output sat 43 mV to 50 mV low at tt and 113 mV to 117 mV low at ff_hot against the first conversion's start, and 11 mV to 12 mV high at ss_cold. The comparator decides on the differential output, and the code did not move in any run, so the circuit was left as it is. How long the common mode takes to settle after the reset was not measured. A code point away from mid-scale (16 after +0.75 V and 240 after -0.75 V) at tt on the fixed-bias design was exact as well.
+``make overrange`` converts +0.75 V or -0.75 V differential and at once the centre of code 128, with the sensor stepping by a current into each input pin on the clock edge that starts phase 1 of the second conversion, 40 % to 44 % into its reset (``benches/overrange.sp``, ``signoff sim benches/overrange.toml overrange --corner tt,ss_cold,ff_hot --at overrange_sign=-1,1``, on the sources of this change, 16.8 minutes on 8 cores). Every first code was 0 or 255 and every second code 128, exact. The differential output when the second reset opened was within 2.9 mV of zero, but the common-mode loop had not recovered: its output sat 43 mV to 50 mV low at tt and 113 mV to 117 mV low at ff_hot against the first conversion's start, and 11 mV to 12 mV high at ss_cold. The comparator decides on the differential output, and the code did not move in any run, so the circuit was left as it is. On the fixed-bias design, where the same runs gave the same codes, probe runs that also saved the common-mode amplifier's slow node showed it slewing at about 2.3 mV/ns during the reset, the output common mode within 2 mV to 3 mV from about the eighth period at tt (the seventh at ss_cold), and a differential state at the start of the counted window within 1 mV of an in-range run (about 0.005 LSB). Codes 16 after +0.75 V and 240 after -0.75 V were exact there as well. The settling has not been probed on the constant-gm design.
 
 Converter benches
 -----------------
@@ -362,5 +362,8 @@ Extracted conversions
 
 Start-up with low passives
    The start-up row at ss with low passives (1.08 V, -40 C) was taken off the extracted integrator's corners after its transient had not finished in 90 minutes of a sign-off run. The cause was the solver, not the circuit. That bench then simulated the feedback DAC schematic, whose internal nodes carried little or no capacitance, and its operating point at zero supply took 1,014 iterations with six singular-matrix warnings, against 117 and one with the extracted DAC. Over the first 60 ns both the old and the present deck took 308 time points and about 930 iterations, but the sparse solver spent 64 s factoring and 7.9 s reordering in the old one against 11 s and 0.5 s with the extracted DAC (``rusage all`` on copies of both decks, sources of commit b524c1d and of this change). With the extracted DAC the whole 3 us took 514 s under the sparse solver and 150 s under KLU, and settled in 304.2 ns. The row holds again at every corner of ``signoff/integrator.toml``: 287.6 ns at tt, 320.7 ns at ss_cold, 328.4 ns at ff_hot and 304.2 ns at ss with low passives (``signoff run signoff/integrator.toml``).
+
+Constant-gm bias and CPU time
+   With the constant-gm bias, its cascodes and start-up devices, and the split folding sources, a tt conversion at code 128 on the merged netlist takes 450 CPU-s run alone, 1.70 CPU-s a cycle, against 344 s before (``ngspice -b`` on the deck that ``signoff`` wrote in the sign-off run of commit 973fa5c, with and without ``rshunt=1e10``, which gave 450.0 s and 450.6 s). The whole ``.ci/run`` on a clean clone of commit f85f662 took 2,337 s (39.0 minutes) on 8 cores, against 1,644 s on commit 1bd7001, because the converter's spec group took 1,783 s instead of 1,297 s. On a 2-core machine the transistor conversions alone need about 95 minutes, close to CI's 120.
 
 A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own with the integrator schematic (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle, and 344 s with the drawn integrator through its merged extraction under KLU. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In the whole ``.ci/run`` on a clean clone of commit 1bd7001 (8 cores), one typical conversion took 281 s to 324 s of wall time, one repeat run (524 cycles) 616 s to 693 s, one 80 MHz run 349 s to 378 s and one agreement run, with its block parameters beside it, 315 s to 403 s. These add up to about 8,500 s, so a 2-core machine needs about 75 minutes for them. The whole run took 1,644 s, of which the converter's spec group took 1,297 s and the integrator's configuration about 200 s. With the integrator schematic and three agreement conversions it had taken 2,111 s on commit 5782559, when the sparse solver also ran the integrator's own benches on Magic's netlist.

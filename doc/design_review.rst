@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - high
      - The CPU budget had no basis, and a chain of kit delay cells would dominate the time step.
      - One delay stage for CLKD (an rppd and cap_cmim RC into a kit buffer). CPU time a cycle is measured on a transistor conversion and recorded in the README.
-     - Measured: 1.24 CPU seconds a cycle for a 264-cycle conversion at tt run alone on the schematic, and 1.30 (344 s) with the drawn integrator through its merged extraction under KLU. The whole ``.ci/run`` on 8 cores took 1,644 s on a clean clone of commit 1bd7001, with the drawn integrator in every converter run and seven agreement conversions. The transistor conversions dominate: the converter's spec group took 1,297 s of it.
+     - Measured: 1.24 CPU seconds a cycle for a 264-cycle conversion at tt run alone on the schematic, and 1.30 (344 s) with the drawn integrator through its merged extraction under KLU. The whole ``.ci/run`` on 8 cores took 1,644 s on a clean clone of commit 1bd7001, with the drawn integrator in every converter run and seven agreement conversions. The transistor conversions dominate: the converter's spec group took 1,297 s of it. With the constant-gm bias a tt conversion takes 450 CPU-s alone (1.70 CPU-s a cycle), and the whole ``.ci/run`` on a clean clone of commit f85f662 took 2,337 s (39.0 minutes) on 8 cores.
    * - R4
      - medium
      - A bench that holds RST_N low for long clears an ``.ic`` preset before phase 0, so the repeat rows pass without the case that they state.

@@ -1,6 +1,6 @@
 # Incremental delta-sigma ADC for IHP SG13G2
 
-An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts a slow differential sensor voltage of ±0.5 V around 0.6 V, driven from a 1 kΩ source, at 153.8 kS/s from a 40 MHz clock and a 1.2 V core. The modulator is first-order and continuous-time: a fully differential RC integrator around a folded-cascode OTA with continuous-time common-mode feedback, a double-tail latched comparator with an SR output latch, a TSPC flip-flop and a two-level resistive feedback DAC. The integrating capacitors are reset before every conversion, so a fixed input always gives the same code. A SystemVerilog controller counts the ones of 256 clock periods as the sinc1 decimator and latches the code.
+An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts a slow differential sensor voltage of ±0.5 V around 0.6 V, driven from a 1 kΩ source, at 153.8 kS/s from a 40 MHz clock and a 1.2 V core. The modulator is first-order and continuous-time: a fully differential RC integrator around a folded-cascode OTA with continuous-time common-mode feedback and a constant-gm bias for its input pair, a double-tail latched comparator with an SR output latch, a TSPC flip-flop and a two-level resistive feedback DAC. The integrating capacitors are reset before every conversion, so a fixed input always gives the same code. A SystemVerilog controller counts the ones of 256 clock periods as the sinc1 decimator and latches the code.
 
 ```
             Rs 1k   Rin                   Cint
@@ -17,44 +17,48 @@ An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts 
 
 ## Results
 
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit 1bd7001 (run A, which passed with `SIGNOFF PASS` on `signoff/adc.toml` and `signoff/comparator.toml` and `SIGNOFF OPEN` on `signoff/integrator.toml`, where only its two pending rows fail), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. "Model" is the real-number model with the block parameters of that corner. "Converter" is `signoff/adc.toml`, where the integrator, the comparator and the feedback DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged, which `make extraction` writes) and the flip-flop is a schematic with estimated wire loads. "Block" is `signoff/integrator.toml` and `signoff/comparator.toml`, where the same three blocks are Magic's netlists with every finger a device, and the integrator's corners include ss with low passives. The margin is taken at the worst figure of the view that decides the row.
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit f85f662 (run A, which gave `SIGNOFF PASS` on `signoff/comparator.toml` and `SIGNOFF OPEN` on `signoff/adc.toml` and `signoff/integrator.toml`, where only the rows and the fault listed in `signoff/pending` fail), unless it names another run. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. `signoff/integrator.toml` adds ss with low passives (ss_passives_low, 1.08 V, -40 C) and ff with high passives (ff_passives_high, 1.32 V, 125 C). "Model" is the real-number model with the block parameters of that corner. "Converter" is `signoff/adc.toml`, where the integrator, the comparator and the feedback DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged, which `make extraction` writes) and the flip-flop is a schematic with estimated wire loads. "Block" is `signoff/integrator.toml` and `signoff/comparator.toml`, where the same blocks are Magic's netlists with every finger a device. The margin is taken at the worst figure of the view that decides the row.
 
 | Row | Limit | Model | Converter | Block | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Loop unity-gain frequency (MHz) | at least 200 | | 216.6 | 216.6 | ff_hot | 8 % | met |
-| Loop phase margin (deg) | at least 55 | | 56.84 | 56.84 | ss_cold | 3 % | met |
-| CMFB loop phase margin (deg) | at least 45 | | 58.75 | 58.75 | ff_hot | 31 % | met |
-| Loop unity gain, ss and ff at 1.08 V and 125 C (MHz, project row) | at least 200 | | | 203.0 | ff, 1.08 V, 125 C | 1.5 % | met |
-| Loop phase margin, ss and ff at 1.32 V and -40 C (deg, project row) | at least 55 | | | 56.05 | ss, 1.32 V, -40 C | 2 % | met |
-| CMFB phase margin, ss and ff at 1.08 V and 125 C (deg, project row) | at least 45 | | | 55.4 | ff, 1.08 V, 125 C | 23 % | met |
-| Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row) | at least 200 | | | 189.7 (225.2 on the schematic, run B) | ss, low passives | -5 % | missed after three attempts, pending |
-| OTA gain at 0 and ±0.30 V (dB, project row) | at least 50 | | | 52.6 | ss, low passives | 5 % | met |
-| OTA gain, ss and ff at 1.08 V and 125 C (dB, project row) | at least 50 | | | 47.5 | ss, 1.08 V, 125 C | -5 % | missed after three attempts, pending |
-| Start-up, output common mode within 20 mV (ns) | at most 1000 | | 328.4 | 328.4 | ff_hot | 67 % | met |
+| Loop unity-gain frequency (MHz) | at least 200 | | 238.5 | 234.1 | ff with high passives | 17 % | met |
+| Loop phase margin (deg) | at least 55 | | 58.82 | 58.75 | ff with high passives | 7 % | met |
+| CMFB loop phase margin (deg) | at least 45 | | 73.89 | 70.79 | ss with low passives | 57 % | met |
+| Loop unity gain, ss and ff at 1.08 V and 125 C (MHz, project row) | at least 200 | | | 207.5 | ss, 1.08 V, 125 C | 3.8 % | met |
+| Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row) | at least 200 | | | 204.9 | ss, low passives | 2.5 % | met |
+| Loop unity gain, ff with high passives, 1.08 V, 125 C (MHz, project row) | at least 200 | | | 219.0 | ff, high passives | 9.5 % | met |
+| Loop phase margin, ss and ff at 1.32 V and -40 C (deg, project row) | at least 55 | | | 58.82 | ff, 1.32 V, -40 C | 7 % | met |
+| Loop phase margin, ff with high passives, 1.32 V, -40 C (deg, project row) | at least 55 | | | 59.72 | ff, high passives | 9 % | met |
+| Loop phase margin, ss with low passives, 1.32 V, -40 C (deg, project row) | at least 55 | | | 59.50 | ss, low passives | 8 % | met |
+| CMFB phase margin, ss and ff at 1.08 V and 125 C (deg, project row) | at least 45 | | | 71.63 | ff, 1.08 V, 125 C | 59 % | met |
+| OTA gain at 0 and ±0.30 V (dB, project row) | at least 50 | | | 51.20 | ss_cold | 2.4 % | met |
+| OTA gain, ss and ff at 1.08 V and 125 C (dB, project row) | at least 50 | | | 47.56 | ss, 1.08 V, 125 C | -4.9 % | missed after three attempts on each bias, pending |
+| Folded-cascode headroom over Vdsat, ss with low passives, 1.08 V, 125 C, ±0.32 V (mV, project row) | at least 50 | | | -19.6 | folding sources | | missed after three attempts, pending |
+| OTA gain at 0 and ±0.32 V, same crossing (dB, project row) | at least 50 | | | 46.35 | ss, low passives | -7.3 % | missed after three attempts, pending |
+| Start-up, output common mode within 20 mV, bias live (ns) | at most 1000 | | 476.3 | 476.2 | ss_cold | 52 % | met |
+| Bias cell alone after a 10 µs ramp, within 2 % from either rail (µs, project row) | at most 12 | | | 10.70 (schematic) | ss_cold | 11 % | met |
 | Comparator decision at 10 mV overdrive (ns) | at most 2 | | 1.04 | 1.05 | ss_cold | 48 % | met |
-| Reset switch on-resistance (Ohm, project row) | at most 2000 | | 1290.7 | 1318.1 | ss, low passives | 34 % | met |
+| Reset switch on-resistance (Ohm, project row) | at most 2000 | | 1284.9 | 1311.4 | ss, low passives | 34 % | met |
 | DAC rising and falling delay difference (ps, project row) | at most 50 | | 16.0 | | ff_hot | 68 % | met |
 | Code error at codes 32, 128 and 224 (LSB) | at most 1 | | 0 | | tt | | met |
-| Power, supply and references, 40 MHz (mW) | at most 1.5 | | 0.666 | | tt, code 128 | 56 % | met |
+| Power, supply and references, 40 MHz (mW) | at most 1.5 | | 0.688 | | tt, code 128 | 54 % | met |
 | Code error, preset then repeat, 2 mismatch samples (LSB) | at most 2 | | 0 | | all three | | met |
 | Difference of the two codes (LSB) | 0 | | 0 | | all three | | met |
 | Code error at 80 MHz (LSB, stretch) | at most 2 | | 0 | | all three | | stretch |
-| OTA offset, 2 mismatch samples (mV, project row) | within ±2.1 | | -0.72 | | tt | 66 % | met |
+| OTA offset, 2 mismatch samples (mV, project row) | within ±2.1 | | -1.47 | -0.69 | tt | 30 % | met |
 | Own LU.b and wide-line spacing count (project row) | 0 | | | 0 | all three layouts | | met |
 | INL over all 256 codes, untrimmed (LSB) | at most 1 | 0.44 | | | ff_hot | 56 % | met |
-| DNL over all 256 codes (LSB) | at most 0.5 | 0.25 | | | ss_cold | 50 % | met |
+| DNL over all 256 codes (LSB) | at most 0.5 | 0.23 | | | ss_cold | 55 % | met |
 | Model against transistors, centre of code 128 (LSB) | at most 1 | 0 | 0 | | all three | | met |
 | Model against transistors, centres of codes 16 and 240 (LSB, project row) | at most 1 | 0 | 0 | | ss_cold and ff_hot | | met |
 | Controller bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (Icarus) | | | | | met |
 | Controller flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | | | 0, 8.03, 0.105 (flow) | slow (setup), fast (hold) | | met |
 | Controller power at 40 MHz (mW, project row) | at most 0.15 | | | 0.121 (flow) | fast | 19 % | met |
-| Power of the converter and the controller (mW, goal) | at most 1.5 | | | 0.787 | tt and the flow's fast corner | 48 % | met |
+| Power of the converter and the controller (mW, goal) | at most 1.5 | | | 0.809 | tt and the flow's fast corner | 46 % | met |
 
-Run B is the schematic loop run of the design notes, Unity gain with low passives, hot at the low supply. The crossing figures of the other benches are listed in doc/design_notes.rst with the commands that made them. In run A the model's 256-code sweep (one conversion at each code centre) took 0.7 to 1.1 CPU seconds in Icarus, and the fine sweep in steps of 0.025 LSB 30 to 41 CPU seconds. Outside CI, `make montecarlo` gave an OTA offset sigma of 0.73 mV over 30 samples (worst 1.34 mV) on the integrator schematic, and, over ten samples of the repeat bench at tt on the sources of commit ebad63c, a worst code error of 1 LSB with equal codes in every sample (design notes, Mismatch). Neither has been run again with the drawn integrator in the converter.
+The input pair's tail comes from a constant-gm bias on rppd, so the loop's unity gain falls less as the die heats. Over the corners and crossings of the design notes' crossing table it spreads from 204.9 MHz to 327.2 MHz, 1.60 times, against 1.8 times on the fixed bias, and at ss, 1.08 V and high passives it falls by 22 % from -40 C to 125 C, against 36 %. At tt the converter takes 0.688 mW from the supply and references, 0.809 mW with the controller (the goal), which is 17.5 pJ per conversion step for the converter and 20.5 pJ with the controller, taken as power over 2^8 times the 153.8 kS/s conversion rate. Outside CI, `make montecarlo` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist (worst 1.55 mV and 0.98 mV), and `make overrange` converted ±0.75 V and then the centre of code 128 exactly at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery). The ten repeat samples of the design notes were not run again with the constant-gm bias.
 
-Layouts (`make pictures`): the integrator, 84 µm by 235 µm, the comparator, 27 µm by 20 µm, and the feedback DAC, 16 µm by 24.5 µm.
-
-![integrator layout](doc/integrator-layout.png) ![comparator layout](doc/comparator-layout.png) ![feedback DAC layout](doc/feedback_dac-layout.png)
+Layouts (`make pictures`): the integrator, 84 µm by 255 µm, the comparator, 27 µm by 20 µm, and the feedback DAC, 16 µm by 24.5 µm.
 
 ## Use
 
@@ -65,9 +69,9 @@ make sim     # builds the controller, the model, the layouts and the integrator'
 make test    # unit tests of the measurements, then signoff run on each configuration
 ```
 
-Longer runs outside CI are make targets: `make crossings` (the short benches at the supply, temperature and passive crossings), `make montecarlo` (30 offset samples and 10 repeat runs at tt), `make datasheet` (the curves and the noise estimate of doc/datasheet.rst), `make layout-rules` and `make pictures` (the layout PNGs in doc/). The model runs alone in seconds, as doc/datasheet.rst describes under Model.
+Longer runs outside CI are make targets: `make crossings` (the short benches at the supply, temperature and passive crossings), `make montecarlo` (30 offset samples on each netlist and 10 repeat runs at tt), `make overrange` (a conversion beyond full scale of either sign followed by one at code 128, at three corners), `make datasheet` (the curves and the noise estimate of doc/datasheet.rst), `make layout-rules` and `make pictures` (the layout PNGs in doc/). The model runs alone in seconds, as doc/datasheet.rst describes under Model.
 
-`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit 1bd7001 with an empty HOME it took 1,644 s (27.4 minutes) on 8 cores (run A), within the 30 minutes aimed at. The build and the unit tests took about a minute, the converter's spec group of `signoff/adc.toml` 1,297 s, its planted faults 95 s, the comparator's configuration about 20 s and the integrator's 200 s. The transistor conversions set that time: the six preset-then-repeat runs of 524 cycles took 616 s to 693 s each, the three typical conversions 281 s to 324 s, the three 80 MHz runs 349 s to 378 s and the seven agreement runs 315 s to 403 s, about 8,500 s in all, and the last of them (an agreement run at ff_hot, code 240) could only start once a repeat run had freed its core. On a 2-core machine those runs alone need about 75 minutes. The integrator's extracted netlist costs so little only because its fingers are merged and ngspice uses KLU (design notes, Extracted conversions).
+`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit f85f662 with an empty HOME it took 2,337 s (39.0 minutes) on 8 cores (run A), over the 30 minutes aimed at. The build and the unit tests took about a minute, the converter's spec group of `signoff/adc.toml` 1,783 s, its planted faults 133 s, the comparator's configuration about 20 s and the integrator's about 390 s. The transistor conversions set that time. With the constant-gm bias and the split folding sources, a typical conversion at tt takes 450 CPU-s run alone (1.70 CPU-s a cycle, the same with and without the node shunts), against 344 s before, so the about 6,600 transistor cycles of a sign-off need about 11,000 CPU-s. In the run on commit 973fa5c, which differs from f85f662 only in a parameter bench's log check and the faults, the typical conversions took 544 s to 587 s of wall time each, the six preset-then-repeat runs 1,078 s to 1,127 s, the three 80 MHz runs 576 s to 605 s and the seven agreement runs 390 s to 650 s, with 19 of them sharing the 8 cores. On a 2-core machine those runs alone need about 95 minutes, close to the 120 minutes that CI has. The integrator's extracted netlist costs so little only because its fingers are merged and ngspice uses KLU (design notes, Extracted conversions).
 
 | Folder | Contents |
 |---|---|
@@ -99,6 +103,6 @@ The ideal code is min(255, floor(256 (VINP - VINN + 0.5 V) / 1 V)), with the inp
 
 ## Sign-off
 
-`signoff run` runs three configurations. `signoff/adc.toml` holds every row of the specification, unchanged in `signoff/adc.limits.toml`, and the project's own rows, with the integrator, the comparator and the feedback DAC as their extracted layouts. `signoff/integrator.toml` and `signoff/comparator.toml` check each drawn block (DRC, LVS, extraction) and judge its own rows on the extracted layout: the loop, start-up, gain and crossing rows for the integrator, the decision time for the comparator. The verdict is `SIGNOFF OPEN` while every miss stands in `signoff/pending`. `signoff/adc.toml` also holds the command benches of the model (`model`, `agreement`), the controller bench (`logic`) and the controller flow (`flow`). The planted faults are a comparator sizing slip in schematic and layout (`tests/faults/comparator_sizing.patch`, caught by `comparator_decision`), a latch tail wired to the wrong clock in the comparator layout (`tests/faults/comparator_layout.patch`, caught by LVS), PMOS folding sources drawn and netlisted at twice their width in the OTA (`tests/faults/ota_folding_width.patch`, caught by `model_inl` through the OTA gain that the model bench measures, 1.09 LSB to 2.89 LSB of INL in run A) and a counting window that ends one phase early (`tests/faults/controller_window.patch`, caught by `logic_bench`).
+`signoff run` runs three configurations. `signoff/adc.toml` holds every row of the specification, unchanged in `signoff/adc.limits.toml`, and the project's own rows, with the integrator, the comparator and the feedback DAC as their extracted layouts. `signoff/integrator.toml` and `signoff/comparator.toml` check each drawn block (DRC, LVS, extraction) and judge its own rows on the extracted layout: the loop, start-up, gain and crossing rows for the integrator, the decision time for the comparator. The verdict is `SIGNOFF OPEN` while every miss stands in `signoff/pending`. `signoff/adc.toml` also holds the command benches of the model (`model`, `agreement`), the controller bench (`logic`) and the controller flow (`flow`). The planted faults of `signoff/adc.toml` are a comparator sizing slip in schematic and layout (`tests/faults/comparator_sizing.patch`, caught by `comparator_decision`), input-resistor trim segments drawn at the length of a full unit (`tests/faults/input_trim_length.patch`, caught by `model_inl` through the resistor ratio that the model bench measures), PMOS folding sources drawn and netlisted at twice their width (`tests/faults/ota_folding_width.patch`, no longer caught since the folding current was split, and listed in `signoff/pending`) and a counting window that ends one phase early (`tests/faults/controller_window.patch`, caught by `logic_bench`). `signoff/comparator.toml` plants a latch tail wired to the wrong clock in the comparator layout (`tests/faults/comparator_layout.patch`, caught by LVS), and `signoff/integrator.toml` the bias's start-up device with its gate on VSS in schematic and layout (`tests/faults/bias_startup.patch`, caught by `startup` at the cold corners).
 
-The converter simulates the drawn integrator through `build/extracted/integrator_merged.spice`, which `make extraction` writes from Magic's extraction with `measure/merge_fingers.py`: each set of parallel fingers becomes one device with m copies of the drawn finger, their junction areas and perimeters and every capacitor kept, so its loop and gain figures equal those of Magic's netlist. `signoff` matches that netlist to the schematic and holds it to at least half of Magic's capacitance. The integrator's own rows in `signoff/integrator.toml` stay on Magic's netlist. `signoff/adc.toml` and `signoff/integrator.toml` run ngspice with KLU, and the noise bench of `make datasheet` switches back to the sparse solver, since ngspice has no noise analysis under KLU.
+The converter simulates the drawn integrator through `build/extracted/integrator_merged.spice`, which `make extraction` writes from Magic's extraction with `measure/merge_fingers.py`: each set of parallel fingers becomes one device with m copies of the drawn finger, their junction areas and perimeters and every capacitor kept, so its loop and gain figures equal those of Magic's netlist. `signoff` matches that netlist to the schematic and holds it to at least half of Magic's capacitance. The integrator's own rows in `signoff/integrator.toml` stay on Magic's netlist. `signoff/adc.toml` and `signoff/integrator.toml` run ngspice with KLU and a 10 GOhm shunt on every node (`rshunt`), without which gmin and source stepping sometimes failed on the bias's several DC solutions. The loop bench switches back to the sparse solver, under which the comparator's clock-high operating point converges, and so does the noise bench of `make datasheet`, since ngspice has no noise analysis under KLU.
