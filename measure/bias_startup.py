@@ -1,7 +1,6 @@
 """Bias cell alone on a slow supply ramp, behind the sign-off header."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,13 +12,7 @@ FIGURES = ("bias_current_ua", "state_spread_pct", "settle_us")
 
 def deck(header, netlist, vdd):
     """The bench behind the header and the sign-off netlist, with its includes made absolute."""
-    title, _, body = BENCH.read_text().partition("\n")
-
-    def absolute(match):
-        return match.group(1) + str((BENCH.parent / match.group(2)).resolve())
-
-    body = re.sub(r"(?mi)^(\.include\s+)(\S+)", absolute, body)
-    return "\n".join([title, f".include {header}", f".include {netlist}", *model_params.vdd_lines(header, vdd), body])
+    return model_params.deck(BENCH.name, header, netlist, extra=model_params.vdd_lines(header, vdd))
 
 
 def figures(log):
