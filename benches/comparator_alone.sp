@@ -23,7 +23,8 @@ Rinn srcn inn {rsrc}
 Cinp inp 0 {cnode}
 Cinn inn 0 {cnode}
 
-Xdut inp inn clk q qb vdd 0 comparator
+Xdut inp inn clk q qb done vdd 0 comparator
+Cdone done 0 3f
 
 * flip-flop data input as load on q
 Xloadq1 nq1 q vdd 0 sg13g2_inv_1

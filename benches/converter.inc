@@ -29,7 +29,7 @@ rreset reset_source rst_n 50
 
 xmodulator vinp vinn vrefp vrefn ibias clk rst force bit clkd outp outn vdd vss modulator
 
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(supply) vsupply#branch vrefp#branch vrefn#branch
+.save v(outp) v(outn) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(supply) vsupply#branch vrefp#branch vrefn#branch
 
 .meas tran input_diff_v param='input_diff'
 .meas tran conversions param='conversions'
@@ -39,6 +39,8 @@ xmodulator vinp vinn vrefp vrefn ibias clk rst force bit clkd outp outn vdd vss 
 .csparam window_start={2 * clock_period}
 .csparam window_stop={262 * clock_period}
 .csparam logic_threshold={vdd / 2}
+.csparam clock_delay_s={clock_delay}
+.csparam clock_period_s={clock_period}
 
 .control
 set wr_singlescale
@@ -50,6 +52,13 @@ meas tran supply_power_w avg supply_power from=$&window_start to=$&window_stop
 meas tran reference_power_w avg reference_power from=$&window_start to=$&window_stop
 let power_mw = (supply_power_w + reference_power_w) * 1e3
 echo "power_mw = $&power_mw"
+
+* integrator state at the last comparator clock before the first VALID, the end of the counted window
+meas tran valid_rise_s when v(valid)=0.5 rise=1
+let window_end_s = clock_delay_s + clock_period_s * floor((valid_rise_s - clock_delay_s) / clock_period_s) + 25e-12
+let state_diff = v(outp) - v(outn)
+meas tran end_state find state_diff at=$&window_end_s
+echo "end_state_v = $&end_state"
 linearize v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 setplot tran1

@@ -7,6 +7,9 @@ vrefn vrefn 0 0.35
 ibias vdd ibias 10u
 ribias vdd ibias 10meg
 
+* klu missed the -0.30 V operating point at ss with low passives, 1.08 V, -40 C, where sparse finds it
+.options sparse
+
 * sensor, 1 kohm source, moved by a servo until the outputs sit at the level under test
 * the servo's 1e9 s time constant leaves the 1 khz response untouched
 .param output_diff=0
@@ -36,7 +39,7 @@ xdut vinp vinn dacp dacn outp outn outp outn rst rstb vrefp vrefn ibias vdd 0 in
 
 * comparator load, clock held low
 vclk clk 0 0
-xcmp outp outn clk q qb vdd 0 comparator
+xcmp outp outn clk q qb done vdd 0 comparator
 
 .control
 set wr_singlescale

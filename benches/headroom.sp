@@ -7,6 +7,9 @@ vrefn vrefn 0 0.35
 ibias vdd ibias 10u
 xdut vinp vinn dacp dacn outp outn outp outn rst rstb vrefp vrefn ibias vdd 0 integrator
 
+* klu missed the -0.30 V operating point at ss with low passives, 1.08 V, -40 C, where sparse finds it
+.options sparse
+
 * sensor, 1 kohm source, moved by a servo until the outputs sit at the level under test
 * the servo's 1e9 s time constant leaves the 1 khz response untouched
 .param output_diff=0
@@ -34,7 +37,7 @@ xdac bit force vrefp vrefn dacp dacn vdd 0 feedback_dac
 
 * comparator load, clock held low
 vclk clk 0 0
-xcmp outp outn clk q qb vdd 0 comparator
+xcmp outp outn clk q qb done vdd 0 comparator
 
 * show lists every osdi instance's vds and saturation voltage, in one file a level headed by the level reached
 * measure/headroom.py picks the folded cascode out by its nets, because device names differ between the

@@ -3,11 +3,6 @@
 * clock buffer
 xclock_buffer clkc CLK VDD VSS sg13g2_buf_4
 
-* clkd delay stage
-xdelay_r clkc delay_rc VSS rppd w=0.5u l=38u b=0    $ 20 kohm, rc near 4 ns
-xdelay_c delay_rc VSS cap_cmim w=11.5u l=11.5u      $ 200 ff
-xdelay_buffer CLKD delay_rc VDD VSS sg13g2_buf_2
-
 * reset and force drivers
 xreset_buffer rst_gate RST VDD VSS sg13g2_buf_2
 xreset_inverter rstb_gate rst_gate VDD VSS sg13g2_inv_2
@@ -15,13 +10,15 @@ xforce_buffer force_drive FORCE VDD VSS sg13g2_buf_2
 
 * loop
 xintegrator VINP VINN dacp dacn OUTP OUTN OUTP OUTN rst_gate rstb_gate VREFP VREFN IBIAS VDD VSS integrator
-xcomparator OUTP OUTN clkc decision decisionb VDD VSS comparator
+xcomparator OUTP OUTN clkc decision decisionb done VDD VSS comparator
+xclkd clkc done CLKD VDD VSS clkd_generator
 xflipflop decision CLKD BIT bitb VDD VSS tspc_dff
 xdac BIT force_drive VREFP VREFN dacp dacn VDD VSS feedback_dac
 
 * wire loads
 xw_clkc clkc VSS cparasitic c=15f
 xw_clkd CLKD VSS cparasitic c=10f
+xw_done done VSS cparasitic c=3f
 xw_rst rst_gate VSS cparasitic c=10f
 xw_rstb rstb_gate VSS cparasitic c=10f
 xw_force force_drive VSS cparasitic c=5f

@@ -14,7 +14,7 @@ Block diagram
                        │   folded-cascode OTA, CMFB  │          ├──▶│ comparator ├──────▶│ TSPC ├──┬──▶│ feedback DAC ├──▶ DACP, DACN
     DACP ───/\/\───────┘  Rdac   (same on the N side)│          │   └─────▲──────┘       └──▲───┘  │   └──────▲───────┘
                                                      └── OUTN ──┘         │ CLKC             │ CLKD │          │ FORCE
-    CLK ──▶ kit buffer ──▶ CLKC ──▶ RC delay stage (about 3 ns) ──▶ CLKD ─┴──────────────────┘      │          │
+    CLK ──▶ kit buffer ──▶ CLKC ──▶ comparator DONE or backup ────▶ CLKD ─┴──────────────────┘      │          │
     RST_N ──▶ adc_controller (clocked by CLKD): 260-cycle sequence, ones counter ◀── BIT ───────────┘          │
                     └──▶ RST, FORCE (kit drivers) ───────────────────────────────────────────────────────────┘
                     └──▶ CODE[7:0], VALID
@@ -60,7 +60,7 @@ The ideal code is min(255, floor(256 (VINP - VINN + 0.5 V) / 1 V)), with the inp
 Conversion sequence
 -------------------
 
-A conversion takes 260 periods of CLKD, which is CLK delayed by the kit clock buffer and one RC delay stage.
+A conversion takes 260 periods of CLKD. CLKD rises once the comparator has decided, through a margin of about 0.55 ns after its completion output, or on a late backup from CLK if a decision never completes, and it falls after CLK falls.
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +90,20 @@ Conversions follow one another while RST_N is high. While RST_N is low, RST and 
      - Value
    * - Conversion time at 40 MHz
      - 6.5 µs (153.8 kS/s)
-   * - CLKD after CLKC (the delay stage)
-     - 2.61 ns to 4.46 ns (ff_hot to ss_cold)
-   * - DAC output after CLKC, rising and falling bit
-     - 2.89 ns to 5.28 ns, within 35 ps of each other at every corner
+   * - CLKD after CLKC, mean in the loop near mid-scale
+     - 1.18 ns to 2.35 ns (ff_hot to ss_cold)
+   * - CLKD after the settled comparator output at 1 mV of overdrive, less the flip-flop's setup time
+     - at least 0.46 ns (ff_hot), against 0.3 ns
+   * - Latest DAC output edge after CLKC in the loop
+     - 1.53 ns to 3.02 ns (ff_hot to ss_cold), against 3.75 ns (0.15 of a period)
+   * - DAC output edge after CLKC at 1 mV of overdrive
+     - 1.67 ns to 3.62 ns (ff_hot to ss_cold)
+   * - Difference of the rising and falling DAC delays from CLKD, in the loop
+     - 21 ps to 29 ps
+   * - Backup CLKD edge after CLKC
+     - 3.23 ns to 5.10 ns (ff_hot to ss_cold)
    * - Comparator decision at 10 mV overdrive
-     - 0.61 ns to 1.05 ns (extracted comparator)
+     - 0.67 ns to 1.16 ns (extracted comparator)
 
 Operating conditions
 --------------------
@@ -407,6 +415,29 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - 46 %
      - met
 
+Monotonicity
+------------
+
+The transfer is not strictly monotonic. Near some code edges a band of inputs just above the edge gives the lower code again, because the loop delay of about 0.1 of a period mixes two consecutive bits into each period's DAC charge. The ``model`` bench sweeps the model in steps of 0.025 LSB over the whole range and counts the places where a higher input gives a lower code, and the widest band of inputs whose code lies below one already reached (run B):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Places
+     - Widest band (LSB)
+   * - tt
+     - 24
+     - 0.075
+   * - ss_cold
+     - 43
+     - 0.125
+   * - ff_hot
+     - 18
+     - 0.050
+
+Over the ten crossings of ``make crossings`` the widest band is 0.125 LSB (design notes, Crossings). In the design review, three transistor conversions around one code edge at tt on the earlier fixed delay stage gave the codes that the model predicted there, so the bands are a property of the loop and not of the model alone. With the fixed delay stage the widest bands were 0.150 LSB, 0.225 LSB and 0.125 LSB at tt, ss_cold and ff_hot. No code is missing at any corner.
+
 Noise
 -----
 
@@ -460,7 +491,7 @@ Model
 
    y'' / w + (1 + 1/A + g / (w RC)) y' + g / (A RC) y = (vin + vdac / ratio - g vos) / RC,   g = 1 + 1 / ratio
 
-with the OTA gain A interpolated in dB between the gains measured at -0.3, 0 and +0.3 V of output, w the loop's unity gain, RC = (Rs + Rin) Cint, ratio = (Rdac + Ron) / (Rs + Rin), vos the OTA offset and vdac = -0.5 V for a one. Between two events the inputs are constant and the state is stepped exactly with the two roots of the equation. The comparator decides y against its offset on each rising CLK edge, after its decision time, the flip-flop takes the held decision on CLKD, and the DAC switches after the measured rising or falling delay from the clock. RST holds y at zero, and FORCE holds the DAC in the one state through the same drivers.
+with the OTA gain A interpolated in dB between the gains measured at -0.3, 0 and +0.3 V of output, w the loop's unity gain, RC = (Rs + Rin) Cint, ratio = (Rdac + Ron) / (Rs + Rin), vos the OTA offset and vdac = -0.5 V for a one. Between two events the inputs are constant and the state is stepped exactly with the two roots of the equation. The comparator decides y against its offset on each rising CLK edge, after its decision time, and the flip-flop takes the held decision on CLKD. In the circuit CLKD follows each decision, so it comes later at a small overdrive. The model takes the mean CLKD delay over the cycles of a run near mid-scale, and the DAC switches after that delay plus the measured mean delay from CLKD of a rising or a falling bit. RST holds y at zero, and FORCE holds the DAC in the one state through the same drivers.
 
 The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks, with the integrator drawn (``measure/model_params.py``), and sweeps the model over the whole range in steps of 0.025 LSB. Run A gave:
 
@@ -518,4 +549,4 @@ A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``,
 
    vvp -n build/model/sweep.vvp +params=PARAMETERS +inputs=INPUTS +codes=CODES
 
-converts each differential input of INPUTS (one value in volts a line) and writes the input and its code to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres took 0.7 to 1.1 CPU seconds in run A.
+converts each differential input of INPUTS (one value in volts a line) and writes the input, its code and the integrator's differential state at the last clock edge before VALID to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres took 0.7 to 1.1 CPU seconds in run A.

@@ -202,7 +202,158 @@ The integrator's loop and gain benches ran at the crossings that the locked corn
      - 78.6
      - 55.2
 
-The unity gain spreads by 1.60 times over these crossings and the locked corners, from 204.9 MHz to 327.2 MHz, against 1.8 times on the fixed bias. At ss, 1.08 V and high passives it falls from 264.5 MHz at -40 C to 207.5 MHz at 125 C, against 320.7 MHz to 204.9 MHz on the fixed bias. It still falls hot, because the tracking sources carry only three quarters of the tail's rise and the cascode branch, whose transconductance sets the folding pole, loses current hot by design. Every loop row holds at every crossing. The OTA gain misses 50 dB hot at 1.08 V (see Gain and headroom hot at the low supply). The comparator, the DAC and the reset switch did not change, and their crossing figures of the fixed-bias design (comparator decision 1.16 ns at ss, 1.08 V, 125 C, reset switch 1,318 Ohm at ss with low passives, DAC edge difference within 20.4 ps, from the crossing runs made before this change) were not run again.
+The unity gain spreads by 1.60 times over these crossings and the locked corners, from 204.9 MHz to 327.2 MHz, against 1.8 times on the fixed bias. At ss, 1.08 V and high passives it falls from 264.5 MHz at -40 C to 207.5 MHz at 125 C, against 320.7 MHz to 204.9 MHz on the fixed bias. It still falls hot, because the tracking sources carry only three quarters of the tail's rise and the cascode branch, whose transconductance sets the folding pole, loses current hot by design. Every loop row holds at every crossing. The OTA gain misses 50 dB hot at 1.08 V (see Gain and headroom hot at the low supply). The comparator, the DAC and the reset switch are in the converter's table below.
+
+The converter's short benches, the timing and model benches and a conversion at the centre of code 128 ran at the same ten crossings through ``make crossings`` on ``benches/crossings.toml``, which includes ``signoff/adc.toml``: the integrator as Magic's netlist with its parallel fingers merged, the comparator and the DAC as their extractions, and the flip-flop and the CLKD generator as schematics with estimated wire loads. The model bench at ss with low passives first stopped at both its -40 C and its 125 C runs, where KLU missed the gain bench's -0.30 V operating point; those two sets of short benches were run again after the gain bench moved to the sparse solver (``signoff sim benches/crossings.toml loop gain startup comparator dac switch timing model --corner ss_passives_low,ff_passives_high`` with and without ``--at vdd=1.08 --at temp=125``). The conversions were run again once the controller's d_cosim delay became 100 ps (``signoff sim benches/crossings.toml conversion --at input_code=128`` with each crossing's own options, and ``fast --corner ss_cold --at temp=125``). All of these are on the sources of this change. The start-up, loop and gain figures agree with the table above within the difference between the two views of the integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (ns)
+     - Decision (ns)
+     - Reset switch (Ohm)
+     - DAC bench, edge difference (ps)
+     - CLKD margin (ns)
+     - Latest DAC edge in the loop (ns)
+     - DAC edge at 1 mV (ns)
+     - Edge difference in the loop (ps)
+     - Backup edge (ns)
+     - Model INL, DNL (LSB)
+     - Widest band (LSB)
+     - Code 128
+   * - ss, 1.08 V, 125 C
+     - 362
+     - 1.29
+     - 941
+     - 18.1
+     - 0.95
+     - 2.95
+     - 3.50
+     - 43.1
+     - 4.61
+     - 0.26, 0.15
+     - 0.125
+     - 128, exact
+   * - ff, 1.08 V, 125 C
+     - 300
+     - 0.85
+     - 453
+     - 19.6
+     - 0.51
+     - 2.00
+     - 2.13
+     - 35.2
+     - 3.40
+     - 0.54, 0.10
+     - 0.075
+     - 128, exact
+   * - ss, 1.32 V, -40 C
+     - 392
+     - 0.84
+     - 547
+     - 2.1
+     - 0.77
+     - 2.29
+     - 2.36
+     - 16.9
+     - 4.30
+     - 0.24, 0.10
+     - 0.075
+     - 128, exact
+   * - ff, 1.32 V, -40 C
+     - 326
+     - 0.57
+     - 321
+     - 4.0
+     - 0.45
+     - 1.39
+     - 1.53
+     - 16.9
+     - 3.20
+     - 0.49, 0.07
+     - 0.050
+     - 128, exact
+   * - ss, low passives, 1.08 V, -40 C
+     - 462
+     - 1.15
+     - 1312
+     - 6.6
+     - 0.80
+     - 2.69
+     - 3.35
+     - 25.5
+     - 4.03
+     - 0.74, 0.12
+     - 0.125
+     - 128, exact
+   * - ss, low passives, 1.08 V, 125 C
+     - 360
+     - 1.29
+     - 963
+     - 16.6
+     - 0.71
+     - 2.65
+     - 3.25
+     - 40.6
+     - 3.64
+     - 0.64, 0.12
+     - 0.125
+     - 128, exact
+   * - ss, low passives, 1.32 V, -40 C
+     - 381
+     - 0.84
+     - 558
+     - 0.8
+     - 0.55
+     - 1.96
+     - 2.14
+     - 16.3
+     - 3.38
+     - 0.54, 0.10
+     - 0.075
+     - 128, exact
+   * - ff, high passives, 1.32 V, 125 C
+     - 318
+     - 0.67
+     - 370
+     - 15.5
+     - 0.65
+     - 1.78
+     - 1.87
+     - 31.2
+     - 4.13
+     - 0.19, 0.10
+     - 0.075
+     - 128, exact
+   * - ff, high passives, 1.08 V, 125 C
+     - 294
+     - 0.85
+     - 441
+     - 20.5
+     - 0.72
+     - 2.04
+     - 2.34
+     - 36.3
+     - 4.34
+     - 0.21, 0.10
+     - 0.075
+     - 128, exact
+   * - ff, high passives, 1.32 V, -40 C
+     - 323
+     - 0.57
+     - 313
+     - 3.2
+     - 0.64
+     - 1.63
+     - 1.72
+     - 17.9
+     - 4.11
+     - 0.19, 0.10
+     - 0.075
+     - 128, exact
+
+Every conversion gave the exact code with no ngspice error, and the 80 MHz conversion at ss, 1.08 V and 125 C gave the exact code 128 as well. Every row of the converter held at every crossing. The model's INL is largest at ss with low passives, 1.08 V and -40 C (0.74 LSB at code 254), where the DAC ratio is 0.9957 and the INL is mostly that gain error. The edge difference in the loop reaches 43.1 ps at ss, 1.08 V and 125 C against 50 ps, where the DAC bench, which drives the flip-flop and the DAC from kit buffers into fixed summing nodes, gives 18.1 ps. The rest comes from the loop's own drive and load, which that bench leaves out.
 
 Mismatch
 --------
@@ -222,6 +373,9 @@ Comparator implant and wide-line spacing
 
 Comparator latch-node wiring
    The first cut decided in 0.92 ns at tt and 1.40 ns at ss_cold, against 0.52 ns and 0.72 ns on the schematic, because outp and outn carried about 10 fF each, 3.1 fF of it between them. The NMOS drain tracks were moved under the short devices and the middle tracks reordered, which gives 7.29 fF on both latch nodes and 0.72 ns and 1.03 ns (``signoff run signoff/comparator.toml``). An earlier order left outp at 7.1 fF and outn at 8.6 fF, which adds latch offset.
+
+Comparator completion gate wiring
+   With the completion NAND first added beside the latch, outn coupled 2.4 fF to the set and reset nets and outp 0.9 fF, and the comparator's trip point on the converter moved from +0.33 mV to -1.39 mV at tt. The middle tracks now run Q, outp, the input and preamplifier nets, outn and QB, with set and reset above an empty track and CLK and clkb spanning their mirror image. Every coupling to the latch and input nodes then matches its mirror within 0.04 fF, and the trip points read +0.18 mV and +0.25 mV at tt (``signoff sim signoff/adc.toml timing --corner tt``). The latch nodes carry 10.7 fF each, and the decision at 10 mV takes 0.83 ns at tt and 1.16 ns at ss_cold.
 
 Integrator grid and implants
    Placements and some resistor segment lengths were off the 5 nm grid. Every coordinate is snapped and segment counts are chosen so that lengths land on it. At a 1.6 um resistor pitch the pSD, EXTBlock and SalBlock gaps were 0.24 um. A 1.36 um pitch lets them merge, and the trims stand 0.5 um from their neighbours (Sal.d).
@@ -252,6 +406,26 @@ Reset held from time zero
 
 Path of the cosimulated controller
    ngspice lowers the case of the path given in ``sim_args``. In a clone whose path held capitals, the smoke test's Icarus run found no file, every controller output stayed at 0 V and the test read code 0. The test now links the controller beside its deck and names it by a lower-case relative path, as ``signoff`` does for the benches.
+
+Loop delay
+----------
+
+CLKD rises on the first of two edges. The comparator's completion output DONE (a NAND of its set and reset inverters, high once either latch output has passed its inverter) goes through an RC of 0.55 ns into a kit buffer, which covers the SR latch's last gate, the flip-flop's setup time and the 0.3 ns margin at every transistor corner, and spreads only with the passives. A late backup from CLKC through a 28 kOhm and 200 fF RC (3.2 ns to 5.1 ns) raises CLKD if a decision never completes. The two meet in a kit a21o gate, CLKD = DONE' or (CLKC and backup), so CLKD falls 2.5 ns to 3.7 ns after CLKC, once the comparator has reset, whichever edge raised it. The backup comes before CLKC falls even at 80 MHz, so the controller keeps its clock.
+
+Fixed delay stage over the passive corners
+   CLKD came from a 20 kOhm and 200 fF RC stage into a kit buffer. At ss_cold, with the high passives, CLKD followed CLKC by 4.46 ns and the DAC by 5.28 ns (0.21 T), and the INL sweep at tt had 53 places where a higher input gave a lower code, in bands up to 0.150 LSB (0.225 LSB at ss_cold), from ``signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot`` on a worktree of commit 3c2bad4 with the band measurement of this change. The stage spreads 1.54 times over the passive corners and temperature, so no fixed RC brings the DAC within 3.75 ns at high passives and still follows the slowest decision at low passives. CLKD now follows the comparator's completion, as above.
+
+Kit delay cells as the margin
+   With DONE into one kit delay cell, CLKD came 0.05 ns to 0.12 ns after the settled SR latch output with sg13g2_dlygate4sd1_1 and 0.21 ns to 0.37 ns with sg13g2_dlygate4sd3_1, from ff at 1.32 V and -40 C to ss_cold at 1 mV of overdrive, against the flip-flop's setup time plus 0.3 ns. A chain of such cells would double at ss and add edges to every cycle. The margin is an RC into a buffer instead.
+
+Margin RC too slow at the low supply
+   An 8 kOhm and 100 fF margin RC gave 0.70 ns of margin at ff, 1.32 V, -40 C, but 1.52 ns at ss_cold, where the buffer switches late on the slow edge at 1.08 V, which put the DAC edge 3.39 ns after CLKC at 1 mV. At 5.5 kOhm the margin is 0.46 ns to 1.07 ns and the latest in-loop DAC edge 3.02 ns (``clkd_margin`` and ``dac_edge`` below).
+
+One millivolt about zero instead of about the trip point
+   The first timing bench stepped the comparator's input to +1 mV and -1 mV. On the drawn comparator, whose trip point then sat at -1.39 mV, the -1 mV decision never came. The bench now finds both trip points (after a one and after a zero) by the bisection of the model's offset deck and applies 1 mV beyond each.
+
+In-loop edge difference taken from CLKC
+   Near mid-scale the loop settles into a limit cycle that decides its ones at a large overdrive and its zeros at a small one, so with CLKD on the completion the mean delays from CLKC to a rising and a falling DAC edge differed by 130 ps at tt, and the model, which applied them as the DAC's own delays, read an INL of 0.59 LSB at code 127. The edge difference and the model's DAC delays are now taken from CLKD in each cycle, and the model's CLKD delay is the mean over the cycles: 21 ps to 29 ps of difference and an INL of 0.34 LSB to 0.44 LSB (``signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot``, on the sources of this change).
 
 Over-range recovery
 -------------------

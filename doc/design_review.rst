@@ -35,8 +35,8 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R5
      - low
      - A chain of kit delay cells slows by 1.57 from tt to ss at 1.08 V and 125 C, which pushes the loop delay to 0.22 T and BIT close to its sampling edge at 80 MHz.
-     - The controller runs on CLKD and samples BIT on its falling edge. The single RC delay stage must exceed the comparator decision and SR latch by 1 ns at every corner and crossing.
-     - Crossing runs of the comparator and fast benches at ss, 1.08 V and 125 C (``make crossings``), recorded in the design notes.
+     - The controller runs on CLKD and samples BIT on its falling edge. CLKD now follows the comparator's completion (W5), so it tracks the decision at every corner and crossing.
+     - ``clkd_margin`` at every corner, and the crossing runs of the timing, comparator and fast benches at ss, 1.08 V and 125 C (``make crossings``), recorded in the design notes.
    * - R6
      - low
      - Under d_cosim the controller draws no current, so the power figure leaves it out.
@@ -50,13 +50,13 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R8
      - medium
      - A flip-flop clocked half a period late moves the code edges of the ideal loop by up to 0.37 LSB, most of the DNL budget.
-     - CLKD is delayed by about 3 ns (0.12 T at 40 MHz).
-     - ``model_dnl``, with CLKD and the DAC edges timed at each corner on the modulator's own clock path (``clkd_delay_ns``, ``dac_rise_ns``, ``dac_fall_ns`` of the ``model`` bench).
+     - CLKD follows the comparator's completion (W5), and the latest in-loop DAC edge comes at most 3.02 ns (0.12 T at 40 MHz) after CLKC.
+     - ``model_dnl`` and ``dac_edge``, with CLKD and the DAC edges timed at each corner on the modulator's own clock path (``clkd_delay_ns``, ``dac_rise_ns``, ``dac_fall_ns``, ``dac_latest_ns`` of the ``model`` bench).
    * - S1
      - medium
      - Unequal delays from CLKD to the DAC output for a rising and a falling bit stretch every run of ones. A 0.25 ns difference costs about 1.2 LSB at code 128, which no row sees because the model has no such term and the corner conversions test only code 208.
      - The flip-flop has a true and a complement core, and the DAC drivers are sized for even edges. The difference of the differential crossing times is held to 50 ps at every corner by the project row ``dac_skew``.
-     - ``dac_skew`` (``benches/dac.sp``) at tt, ss_cold and ff_hot. The model applies the measured rising and falling DAC delays of each corner, and ``model_agreement`` compares it with a transistor conversion at the centre of code 128 at every corner.
+     - ``dac_skew`` at tt, ss_cold and ff_hot, taken from the in-loop delays from CLKD that the ``model`` bench measures (W5), since ``benches/dac.sp`` drives the flip-flop and DAC from kit buffers into fixed summing nodes. The model applies the measured rising and falling DAC delays of each corner, and ``model_agreement`` and ``model_agreement_total`` compare it with a transistor conversion at the centre of code 128 at every corner.
    * - S2
      - medium
      - With RST high during the operating point, an ``.ic`` on the integrator outputs leaves only a few percent of the preset on Cint, while ``preset_v`` read at the outputs still reports the full value.
@@ -127,3 +127,28 @@ The architecture was reviewed before design work by reviewers who had only the s
      - An input beyond full scale drives the integrator outputs towards the rails, and the common-mode loop's slow node must recover within the 50 ns reset, or the next code is wrong.
      - No change was needed. The pair was run again after the bias change, with the sensor stepping inside the second conversion's reset.
      - ``make overrange`` (``benches/overrange.sp``, outside CI): at tt, ss_cold and ff_hot, from -0.75 V and from +0.75 V, the first code was 0 or 255 and the second the exact code 128 in all six runs (design notes, Over-range recovery).
+   * - W5, X1
+     - low, high
+     - CLKD came from an rppd and cap_cmim RC into a kit buffer, 4.46 ns after CLKC at ss_cold, and the DAC followed at 5.28 ns (0.21 T) against the 0.15 T of R8. The stage spreads 1.54 times over the passive corners and temperature, so no fixed RC both brings the DAC within 3.75 ns at high passives and follows the slow comparator at low passives. The DAC edge difference was taken from the DAC alone with ideal drive.
+     - The comparator gained a completion output DONE (a NAND of its set and reset inverters). CLKD is DONE through a 0.55 ns RC margin into a kit buffer, or CLKC through a late 28 kOhm and 200 fF backup RC, in a kit a21o gate (``circuits/clkd_generator.sp``). The model bench measures the mean CLKD delay and the DAC delays from CLKD in the loop at each corner, and the model takes them. The comparator layout gained the NAND with its latch-node couplings matched (design notes, Comparator completion gate wiring).
+     - Project rows of ``signoff/adc.toml``: ``clkd_margin`` (``timing`` bench, ``measure/clkd_timing.py``: CLKD after the settled SR latch output at 1 mV beyond each of the comparator's trip points, less the flip-flop's setup time found by bisection, at least 0.3 ns), ``dac_edge`` (the latest in-loop DAC edge of the ``model`` bench, at most 3.75 ns) and ``dac_skew`` (the in-loop rising and falling delays from CLKD, at most 50 ps). The fault ``tests/faults/clkd_margin.patch`` (a 0.5 kOhm margin resistor) is caught by ``clkd_margin`` (0.19 ns at ff_hot in a patched copy). Over the locked corners and the ten crossings of ``make crossings`` the margin is at least 0.45 ns (ff, 1.32 V, -40 C), the latest in-loop DAC edge at most 3.02 ns (ss_cold), the DAC edge at 1 mV of overdrive at most 3.62 ns (ss_cold) and the edge difference at most 43.1 ps (ss, 1.08 V, 125 C), from the runs named in the design notes, Crossings.
+   * - W4
+     - low
+     - The comparator and DAC benches at both passive corners, the 80 MHz conversion at ss, 1.08 V, 125 C and the model bench at ss and ff at 1.08 V and 125 C had not been run. On commit 377eb53 the conversion bench at ss, 1.08 V, 125 C printed d_cosim "time reversal" errors at 66.7 ns, reproduced here on commit 3c2bad4, so signoff voided runs whose codes were right.
+     - ``make crossings`` runs the short benches, the timing and model benches and a conversion at the centre of code 128 on the drawn blocks at ss and ff at 1.08 V and 125 C and at 1.32 V and -40 C, at ss with low passives and ff with high passives, and at both of those at 1.08 V and 125 C and at 1.32 V and -40 C, and the 80 MHz conversion at ss, 1.08 V, 125 C. The controller's d_cosim output delay is 100 ps instead of 10 ps, so that its outputs rarely make it cut a step back, which a second cut by ngspice turned into a time reversal.
+     - Design notes, Crossings, with the command and view of each figure. Every conversion there gave the exact code with no ngspice error, every row held, and the model's INL reached 0.74 LSB at ss with low passives, 1.08 V and -40 C (a gain error of the DAC ratio 0.9957 at code 254) against 1 LSB.
+   * - W6
+     - medium
+     - The transfer is not monotonic near code edges. On the fixed delay stage, the model's 0.025 LSB sweep had 53 places where a higher input gave a lower code at tt, 87 at ss_cold and 42 at ff_hot, in bands up to 0.150 LSB, 0.225 LSB and 0.125 LSB (``signoff sim signoff/adc.toml model`` on a worktree of commit 3c2bad4 with the band measurement of this change). The excess loop delay mixes two consecutive bits into each period's DAC charge.
+     - The shorter loop delay of W5. The model bench prints ``nonmonotonic_places`` and the widest band, ``nonmonotonic_band_lsb``, at each corner, and the datasheet states them. A return-to-zero DAC or a compensation of the excess delay, which would bring the bands to 0.05 LSB or less, is not built.
+     - The ``model`` bench's band figure: 0.075 LSB, 0.125 LSB and 0.050 LSB at tt, ss_cold and ff_hot, and at most 0.125 LSB over the crossings. The ideal loop with a DAC edge 3.75 ns after the clock gives 0.125 LSB, and with 2.2 ns 0.075 LSB.
+   * - X4
+     - low
+     - The plan gave INL and DNL of ±0.07 LSB for a loop delay of 0.15 T, but the ideal loop gives more there.
+     - No figure of the project was copied from the plan. The model with the ideal parameters of ``tests/cases/model_params_ideal.txt``, the comparator delay at 1 ns and both DAC edges at 3.75 ns after the clock, swept on a 0.025 LSB grid through ``measure/model_run.py`` outside any make target, gives INL of -0.06 to +0.09 LSB and DNL of -0.15 to +0.05 LSB. With the edges at 2.2 ns, near the converter's own, it gives -0.04 to +0.06 LSB and -0.10 to +0.03 LSB.
+     - ``model_inl`` and ``model_dnl`` on the ``model`` bench, which hold the converter's own figures.
+   * - Y1
+     - medium
+     - ``model_agreement`` and ``model_agreement_ends`` compare codes at code centres, 0.5 LSB from the nearest edge, so a model error below about 1.5 LSB could not fail them.
+     - The transistor conversion prints the integrator's differential state at the last comparator clock before VALID, the end of the counted window (``end_state_v``), and the model writes its own state at the same clock. The agreement bench adds each state, in counts of the DAC's step over one period, to the code and prints ``total_difference_lsb``. With the model's ideal parameters the total is 257 vin + 127.5 at any RC (``tests/test_model.py``).
+     - Project rows ``model_agreement_total`` (code 128 at every corner) and ``model_agreement_total_ends`` (codes 16 and 240 at ss_cold and ff_hot), at most 0.25 LSB. Against the transistor runs of codes 16 and 240 at ss_cold and ff_hot, a model with an OTA gain of 34 dB moved the total by 0.77 LSB to 1.10 LSB and one with the DAC ratio 1 % high by 0.97 LSB to 1.19 LSB, while its code moved by one. An error of RC alone moved the total by no more than 0.35 LSB (RC doubled, ss_cold, code 240) and by 0.12 LSB or less at 0.7 times, so the row sees a doubled RC at one of the four runs and a short one at none (agreement runs with ``signoff sim signoff/adc.toml agreement --corner ss_cold,ff_hot --at input_code=16,240`` on the sources of this change, with the model run again on edited parameter files).

@@ -64,6 +64,26 @@ def linearity(found):
     return inl, dnl
 
 
+def monotonicity(inputs, codes):
+    """Places where a higher input gives a lower code, and the widest band of inputs, in LSB, whose code is below one
+    already reached at a lower input. A band's ends lie halfway between sweep points."""
+    places = int(numpy.count_nonzero(numpy.diff(codes) < 0))
+    below = codes < numpy.maximum.accumulate(codes)
+    widest = 0.0
+    index = 0
+    while index < len(codes):
+        if not below[index]:
+            index += 1
+            continue
+        first = index
+        while index < len(codes) and below[index]:
+            index += 1
+        start = (inputs[first - 1] + inputs[first]) / 2
+        end = (inputs[index - 1] + inputs[index]) / 2 if index < len(codes) else inputs[-1]
+        widest = max(widest, (end - start) / LSB_V)
+    return places, widest
+
+
 def worst(values):
     """The value of largest magnitude, with its sign, and its index."""
     index = int(numpy.argmax(numpy.abs(values)))
@@ -76,6 +96,7 @@ def figures(path):
     inl, dnl = linearity(edges(inputs, codes))
     inl_worst, inl_at = worst(inl)
     dnl_worst, dnl_at = worst(dnl)
+    places, band = monotonicity(inputs, codes)
     return [
         f"sweep_step_lsb = {step:.4g}",
         f"inl_lsb = {abs(inl_worst):.4f}",
@@ -84,6 +105,8 @@ def figures(path):
         f"dnl_lsb = {abs(dnl_worst):.4f}",
         f"dnl_signed_lsb = {dnl_worst:.4f}",
         f"dnl_code = {dnl_at + 1}",
+        f"nonmonotonic_places = {places}",
+        f"nonmonotonic_band_lsb = {band:.4f}",
     ]
 
 

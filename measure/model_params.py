@@ -28,8 +28,12 @@ NAMES = (
     "clkd_delay_ns",
     "dac_rise_ns",
     "dac_fall_ns",
+    # figures for the rows, which the model does not read
+    "dac_latest_ns",
+    "dac_skew_ps",
 )
-CELLS = ("integrator", "comparator", "tspc_dff", "feedback_dac", "sg13g2_buf_4", "sg13g2_buf_2", "sg13g2_inv_2")
+CELLS = ("integrator", "comparator", "tspc_dff", "feedback_dac", "clkd_generator", "sg13g2_buf_4", "sg13g2_buf_2",
+         "sg13g2_buf_1", "sg13g2_inv_2", "sg13g2_a21o_2")
 
 WORKERS = 4
 
@@ -111,16 +115,18 @@ def vdd_lines(header, vdd):
 
 
 def simulate(setting, name, text, outputs=()):
-    """Runs one deck in the work folder and returns its log."""
+    """Runs one deck in the work folder and returns what it printed on its standard output."""
     folder = setting["folder"]
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    log_path = folder / f"{name}.log"
+    log_path, notes_path = folder / f"{name}.log", folder / f"{name}.err"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # ngspice's notes on stderr can land inside a half-written line of stdout, so the two are kept apart
     try:
-        with log_path.open("w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        with log_path.open("w") as log, notes_path.open("w") as notes:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
                                     env=environment)
     except FileNotFoundError:
         raise ParameterError("ngspice is not on the path") from None
@@ -128,6 +134,7 @@ def simulate(setting, name, text, outputs=()):
     if result.returncode != 0:
         raise ParameterError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
     check_log(name, log)
+    check_log(name, notes_path.read_text(errors="replace"))
     missing = [output for output in outputs if not (folder / output).is_file()]
     if missing:
         raise ParameterError(f"{name} wrote no {', '.join(missing)}")
@@ -347,8 +354,11 @@ def crossings(time, signal, level, rising):
 
 
 def edge_delays(time, clock, delayed_clock, bit, dac, vdd, start):
-    """Mean delays from the rising comparator clock to CLKD and to the dac crossing, for each bit edge, after start.
+    """Delays from the rising comparator clock to CLKD and to the dac crossing of each bit edge, after start.
 
+    CLKD follows the comparator's decision, whose time depends on the overdrive of each cycle, so the dac delays
+    are the mean CLKD delay plus the mean delay from CLKD of each edge. The latest dac crossing of any cycle, and the
+    difference between the two edges' delays from CLKD, are figures for the rows.
     dac is DACP - DACN, which a one pulls negative.
     """
     threshold = vdd / 2
@@ -358,7 +368,8 @@ def edge_delays(time, clock, delayed_clock, bit, dac, vdd, start):
     bit_rises, bit_falls = crossings(time, bit, threshold, True), crossings(time, bit, threshold, False)
     dac_falls, dac_rises = crossings(time, dac, 0.0, False), crossings(time, dac, 0.0, True)
 
-    found = {"clkd_delay_ns": [], "dac_rise_ns": [], "dac_fall_ns": []}
+    clkd_delays, latest = [], []
+    from_clkd = {"dac_rise_ns": [], "dac_fall_ns": []}
     for begin, end in zip(edges[:-1], edges[1:]):
         def inside(times):
             return times[(times > begin) & (times <= end)] - begin
@@ -366,7 +377,7 @@ def edge_delays(time, clock, delayed_clock, bit, dac, vdd, start):
         clkd = inside(delayed)
         if len(clkd) != 1:
             raise ParameterError(f"CLKD rose {len(clkd)} times in the cycle from {begin * 1e9:.2f} ns")
-        found["clkd_delay_ns"].append(clkd[0])
+        clkd_delays.append(clkd[0])
 
         ones, zeros = inside(dac_falls), inside(dac_rises)
         if len(ones) + len(zeros) > 1:
@@ -374,13 +385,18 @@ def edge_delays(time, clock, delayed_clock, bit, dac, vdd, start):
                                  f"{begin * 1e9:.2f} ns")
         if len(ones) != len(inside(bit_rises)) or len(zeros) != len(inside(bit_falls)):
             raise ParameterError(f"the dac output and BIT disagree in the cycle from {begin * 1e9:.2f} ns")
-        found["dac_rise_ns"].extend(ones)
-        found["dac_fall_ns"].extend(zeros)
+        from_clkd["dac_rise_ns"].extend(ones - clkd[0])
+        from_clkd["dac_fall_ns"].extend(zeros - clkd[0])
+        latest.extend([*ones, *zeros])
 
-    for name, delays in found.items():
+    for name, delays in {"clkd_delay_ns": clkd_delays, **from_clkd}.items():
         if len(delays) < MIN_EDGES:
             raise ParameterError(f"{len(delays)} edges for {name} after {start * 1e9:.1f} ns, {MIN_EDGES} needed")
-    return {name: 1e9 * float(np.mean(delays)) for name, delays in found.items()}
+    clkd_mean = float(np.mean(clkd_delays))
+    rise, fall = (float(np.mean(from_clkd[name])) for name in ("dac_rise_ns", "dac_fall_ns"))
+    return {"clkd_delay_ns": 1e9 * clkd_mean, "dac_rise_ns": 1e9 * (clkd_mean + rise),
+            "dac_fall_ns": 1e9 * (clkd_mean + fall), "dac_latest_ns": 1e9 * max(latest),
+            "dac_skew_ps": 1e12 * abs(rise - fall)}
 
 
 def read_modulator(folder, log, vdd):

@@ -20,6 +20,12 @@ def child_cpu_s():
 
 def run(params, inputs, folder, name, jobs=1):
     """Codes for the inputs, from jobs Icarus runs side by side, and the CPU seconds that they took."""
+    found, cpu = run_with_states(params, inputs, folder, name, jobs)
+    return [code for code, _ in found], cpu
+
+
+def run_with_states(params, inputs, folder, name, jobs=1):
+    """Code and integrator state at the end of the counted window for each input, and the CPU seconds."""
     if not SWEEP.is_file():
         raise ModelError(f"{SWEEP} is missing, run make model")
     params = Path(params).resolve()
@@ -43,14 +49,27 @@ def run(params, inputs, folder, name, jobs=1):
         text = Path(log.name).read_text()
         if status != 0 or "FATAL" in text.upper() or "ERROR" in text.upper():
             raise ModelError(f"the model stopped in {log.name}: {text.strip()[-300:]}")
-        rows = [line.split() for line in codes_path.read_text().splitlines() if line.strip()]
-        if len(rows) != len(chunk):
-            raise ModelError(f"{codes_path} holds {len(rows)} codes for {len(chunk)} inputs")
-        for value, row in zip(chunk, rows):
-            if abs(float(row[0]) - value) > 1e-8:
-                raise ModelError(f"{codes_path} gives input {row[0]} where {value:.9f} was sent")
-            found[value] = int(row[1])
+        found.update(read_codes(codes_path, chunk))
     return [found[value] for value in inputs], child_cpu_s() - started
+
+
+def read_codes(path, chunk):
+    """Code and state for each input of chunk, from a file of input, code and state lines in the same order."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) != len(chunk):
+        raise ModelError(f"{path} holds {len(rows)} codes for {len(chunk)} inputs")
+    found = {}
+    for value, row in zip(chunk, rows):
+        try:
+            if len(row) != 3:
+                raise ValueError
+            sent, code, state = float(row[0]), int(row[1]), float(row[2])
+        except ValueError:
+            raise ModelError(f"{path} holds {' '.join(row)!r}, not an input, a code and a state") from None
+        if abs(sent - value) > 1e-8:
+            raise ModelError(f"{path} gives input {row[0]} where {value:.9f} was sent")
+        found[value] = (code, state)
+    return found
 
 
 def jobs():

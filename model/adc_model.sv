@@ -6,7 +6,8 @@ module adc_model (
     input  logic rst,
     input  logic force_one,
     output logic clkd,
-    output logic bit_out
+    output logic bit_out,
+    output real  sampled
 );
 
     localparam real REFERENCE = 0.5;
@@ -91,6 +92,7 @@ module adc_model (
         applied_vin = vin;
         applied_one = 1'b1;
         applied_reset = 1'b1;
+        sampled = 0.0;
         latch = 1'b0;
         flop = 1'b0;
         bit_out = 1'b0;
@@ -178,9 +180,11 @@ module adc_model (
     // comparator on the rising clock, its sr latch holds the decision
     always @(posedge clk) begin
         advance();
+        sampled = y;
         latch <= #(comparator_delay) y > comparator_offset;
     end
 
+    // CLKD falls with the clock in the circuit; only the controller's count uses that edge, half a period after BIT
     always @(clk)
         clkd <= #(clkd_delay) clk;
 

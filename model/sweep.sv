@@ -13,9 +13,10 @@ module sweep;
     logic bit_out;
     logic [7:0] code;
     logic valid;
+    real sampled;
 
     adc_model modulator (
-        .vin(vin), .clk(clk), .rst(rst), .force_one(force_one), .clkd(clkd), .bit_out(bit_out)
+        .vin(vin), .clk(clk), .rst(rst), .force_one(force_one), .clkd(clkd), .bit_out(bit_out), .sampled(sampled)
     );
 
     adc_controller controller (
@@ -26,6 +27,7 @@ module sweep;
     always #(PERIOD / 2.0) clk = ~clk;
 
     // one conversion an input, each input set while the last code is latched
+    // the state is the integrator's at the last comparator clock before VALID, the end of the counted window
     initial begin
         string inputs_path;
         string codes_path;
@@ -50,7 +52,7 @@ module sweep;
 
         forever begin
             @(posedge valid);
-            $fwrite(codes, "%.9f %0d\n", vin, code);
+            $fwrite(codes, "%.9f %0d %.9e\n", vin, code, sampled);
             count = $fscanf(inputs, "%g", next);
             if (count != 1) begin
                 $fclose(codes);

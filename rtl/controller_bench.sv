@@ -22,7 +22,7 @@ module controller_bench;
     logic valid;
 
     adc_model modulator (
-        .vin(vin), .clk(clk), .rst(rst), .force_one(force_one), .clkd(clkd), .bit_out(bit_out)
+        .vin(vin), .clk(clk), .rst(rst), .force_one(force_one), .clkd(clkd), .bit_out(bit_out), .sampled()
     );
 
     adc_controller controller (

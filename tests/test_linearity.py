@@ -94,3 +94,38 @@ def test_missing_or_garbled_sweep_fails(tmp_path):
     short.write_text("0.1 12\n")
     with pytest.raises(MeasurementError, match="fewer than two"):
         linearity.figures(short)
+
+
+# monotonicity
+
+def test_monotonic_curve_has_no_band():
+    inputs = numpy.arange(8) * 0.25 * LSB_V
+    assert linearity.monotonicity(inputs, numpy.array([0, 0, 1, 1, 1, 2, 2, 3])) == (0, 0.0)
+
+
+def test_widest_band_in_either_order():
+    # a band of two points (0.5 LSB) and one of one point (0.25 LSB) on a 0.25 LSB sweep
+    inputs = numpy.arange(12) * 0.25 * LSB_V
+    wide_first = numpy.array([0, 1, 0, 0, 1, 1, 2, 2, 1, 2, 3, 3])
+    wide_last = numpy.array([0, 1, 0, 1, 1, 1, 2, 2, 1, 1, 2, 3])
+    for codes in (wide_first, wide_last):
+        places, band = linearity.monotonicity(inputs, codes)
+        assert places == 2
+        assert band == pytest.approx(0.5)
+
+
+def test_band_below_an_earlier_code_not_only_the_last():
+    # after a drop of two codes the curve climbs back over three points, all below the earlier code 3
+    inputs = numpy.arange(8) * 0.1 * LSB_V
+    places, band = linearity.monotonicity(inputs, numpy.array([2, 3, 1, 2, 2, 3, 3, 4]))
+    assert places == 1
+    assert band == pytest.approx(0.3)
+
+
+def test_figures_print_the_band(tmp_path):
+    codes = {value: ideal(value) for value in numpy.arange(-0.52, 0.52, 0.1 * LSB_V)}
+    path = tmp_path / "sweep.txt"
+    path.write_text("".join(f"{value:.9f} {code}\n" for value, code in codes.items()))
+    lines = dict(line.split(" = ") for line in linearity.figures(path))
+    assert lines["nonmonotonic_places"] == "0"
+    assert float(lines["nonmonotonic_band_lsb"]) == 0.0

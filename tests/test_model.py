@@ -109,3 +109,50 @@ def test_agreement_code_comes_from_the_row_or_sits_at_mid_scale():
     for text in ("", "sixteen", "16.5", "256", "-1"):
         with pytest.raises(model_run.ModelError, match="input_code"):
             agreement.input_code({"SIGNOFF_INPUT_CODE": text})
+
+
+# count plus state at the end of the counted window
+
+@pytest.mark.parametrize("rc_ns", [101, 202])
+def test_count_plus_state_follows_the_input(tmp_path, rc_ns):
+    # the state holds the forced period and 257 periods of input, so the total is 257 vin + 127.5 at any rc
+    path = edited(tmp_path, {"rc_ns": rc_ns})
+    inputs = [centre(0), centre(16), centre(128) + 0.3 / 256, centre(128) - 0.3 / 256, centre(240)]
+    found, _ = model_run.run_with_states(path, inputs, tmp_path, "states")
+    parameters = agreement.read_parameters(path)
+    for value, (code, state) in zip(inputs, found):
+        assert code + agreement.state_lsb(state, parameters) == pytest.approx(257 * value + 127.5, abs=0.01)
+
+
+def test_state_in_counts():
+    assert agreement.state_lsb(0.2475, {"rc_ns": 101.0, "dac_ratio": 1.0}) == pytest.approx(0.9999, abs=1e-4)
+    assert agreement.state_lsb(-0.2475, {"rc_ns": 202.0, "dac_ratio": 1.0}) == pytest.approx(-1.9998, abs=1e-4)
+    assert agreement.state_lsb(0.2475, {"rc_ns": 101.0, "dac_ratio": 1.01}) == pytest.approx(1.0099, abs=1e-4)
+
+
+def test_parameters_and_state_missing_or_garbled(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("rc_ns 101\n")
+    with pytest.raises(model_run.ModelError, match="dac_ratio"):
+        agreement.read_parameters(path)
+    path.write_text("rc_ns 1o1\ndac_ratio 1\n")
+    with pytest.raises(model_run.ModelError, match="rc_ns"):
+        agreement.read_parameters(path)
+    log = tmp_path / "run.log"
+    for text in ("power_mw = 0.7\n", "end_state_v = 0.1\nend_state_v = 0.2\n", "end_state_v = none\n"):
+        log.write_text(text)
+        with pytest.raises(model_run.ModelError, match="end_state_v"):
+            agreement.end_state(log)
+    log.write_text("end_state_v = -0.12\n")
+    assert agreement.end_state(log) == -0.12
+
+
+def test_codes_file_garbled_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("0.001953125 128 1.2e-04\n")
+    assert model_run.read_codes(path, [0.001953125]) == {0.001953125: (128, 1.2e-04)}
+    for text in ("0.001953125 128\n", "0.001953125 128 x\n", "0.002953125 128 1e-4\n", ""):
+        path.write_text(text)
+        with pytest.raises(model_run.ModelError):
+            model_run.read_codes(path, [0.001953125])
+

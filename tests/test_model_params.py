@@ -251,19 +251,23 @@ def ramps(time, start, steps, width=100e-12):
 
 
 def write_modulator(folder, bits, clkd=3.23e-9, rise=3.72e-9, fall=3.69e-9, bit_delay=3.4e-9, dac_sign=1,
-                    skip_clkd=None):
-    """A model_modulator.txt for one bit a cycle, with the delays counted from each rising CLKC."""
+                    skip_clkd=None, late_zero=0.0):
+    """A model_modulator.txt for one bit a cycle, with the delays counted from each rising CLKC.
+
+    late_zero delays CLKD, BIT and the dac together in every cycle that decides a zero.
+    """
     first = PERIOD / 2
     time = np.arange(0, first + (len(bits) + 1) * PERIOD, 5e-12)
     edges = first + PERIOD * np.arange(len(bits) + 1)
+    late = [0.0 if k >= len(bits) or bits[k] else late_zero for k in range(len(edges))]
     clock = ramps(time, 0.0, [(t + shift, level) for t in edges for shift, level in ((0, VDD), (PERIOD / 2, 0))])
-    delayed = ramps(time, 0.0, [(t + clkd + shift, level) for k, t in enumerate(edges) if k != skip_clkd
+    delayed = ramps(time, 0.0, [(t + clkd + late[k] + shift, level) for k, t in enumerate(edges) if k != skip_clkd
                                 for shift, level in ((0, VDD), (PERIOD / 2, 0))])
     bit_steps, dac_steps = [], []
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            bit_steps.append((edges[k] + bit_delay, VDD * bits[k]))
-            dac_steps.append((edges[k] + (rise if bits[k] else fall), dac_sign * (0.5 - bits[k])))
+            bit_steps.append((edges[k] + late[k] + bit_delay, VDD * bits[k]))
+            dac_steps.append((edges[k] + late[k] + (rise if bits[k] else fall), dac_sign * (0.5 - bits[k])))
     bit = ramps(time, VDD * bits[0], bit_steps)
     dac = ramps(time, dac_sign * (0.5 - bits[0]), dac_steps)
     columns = {"v(xmodulator.clkc)": clock, "v(clkd)": delayed, "v(bit)": bit,
@@ -284,6 +288,43 @@ def test_edges_known(tmp_path, rise, fall):
     assert found["clkd_delay_ns"] == pytest.approx(3.23, abs=1e-4)
     assert found["dac_rise_ns"] == pytest.approx(rise * 1e9, abs=1e-4)
     assert found["dac_fall_ns"] == pytest.approx(fall * 1e9, abs=1e-4)
+    assert found["dac_latest_ns"] == pytest.approx(max(rise, fall) * 1e9, abs=1e-4)
+    assert found["dac_skew_ps"] == pytest.approx(abs(rise - fall) * 1e12, abs=0.1)
+
+
+def test_skew_counted_from_clkd(tmp_path):
+    # a later CLKD in every cycle moves both edges alike, and the skew stays that of the dac path
+    write_modulator(tmp_path, PATTERN, clkd=3.40e-9, rise=3.90e-9, fall=3.80e-9)
+    found = model_params.read_modulator(tmp_path, START_LOG, VDD)
+    assert found["dac_skew_ps"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_decision_time_shared_by_both_edges(tmp_path):
+    # zeros decided 0.12 ns later on average leave the dac path's own 30 ps between the edges, and the mean CLKD
+    write_modulator(tmp_path, PATTERN, late_zero=0.24e-9)
+    found = model_params.read_modulator(tmp_path, START_LOG, VDD)
+    assert found["clkd_delay_ns"] == pytest.approx(3.23 + 0.12, abs=1e-3)
+    assert found["dac_rise_ns"] == pytest.approx(3.72 + 0.12, abs=1e-3)
+    assert found["dac_fall_ns"] == pytest.approx(3.69 + 0.12, abs=1e-3)
+    assert found["dac_skew_ps"] == pytest.approx(30.0, abs=0.1)
+    assert found["dac_latest_ns"] == pytest.approx(3.69 + 0.24, abs=1e-3)
+
+
+def test_edges_latest_of_any_cycle(tmp_path):
+    write_modulator(tmp_path, PATTERN)
+    path = tmp_path / "model_modulator.txt"
+    lines = path.read_text().split("\n")
+    table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    time, dac = table[:, 0], table[:, 4] - table[:, 5]
+    # one of the four rising bits after the start arrives 0.5 ns late, which moves the mean by a quarter of that
+    crossing = np.flatnonzero((dac[1:] < 0) & (dac[:-1] >= 0))
+    late = crossing[crossing * 5e-12 > 1.5e-7][0]
+    shift = 100
+    table[late - 20:late + shift + 20, 4:6] = table[late - 20 - shift:late + 20, 4:6]
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table) + "\n")
+    found = model_params.read_modulator(tmp_path, START_LOG, VDD)
+    assert found["dac_latest_ns"] == pytest.approx(3.72 + 0.5, abs=1e-3)
+    assert found["dac_rise_ns"] == pytest.approx(3.72 + 0.5 / 4, abs=1e-3)
 
 
 def test_edges_before_the_start_ignored(tmp_path):
@@ -414,6 +455,7 @@ def fake_ngspice(folder, script):
 
 @pytest.mark.parametrize("script", [
     "echo 'Error: no such vector v(q)'\n",
+    "echo 'Error: no such vector v(q)' >&2\n: > deck.txt\n",
     "echo 'ron_ohm = 1'\nexit 1\n",
     "echo 'ron_ohm = 1'\n",
 ])
@@ -428,6 +470,14 @@ def test_simulate_returns_the_log(tmp_path, monkeypatch):
     log = model_params.simulate({"folder": tmp_path}, "deck", "title\n.end\n", outputs=("deck.txt",))
     assert model_params.read_switch(log) == {"reset_ron_ohm": 575.0}
     assert (tmp_path / "deck.sp").read_text() == "title\n.end\n"
+
+
+def test_simulate_keeps_notes_out_of_the_figures(tmp_path, monkeypatch):
+    script = "printf 'ron_' ; echo 'Note: Starting dynamic gmin stepping' >&2 ; echo 'ohm = 575'\n: > deck.txt\n"
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path, script)))
+    log = model_params.simulate({"folder": tmp_path}, "deck", "title\n.end\n", outputs=("deck.txt",))
+    assert model_params.read_switch(log) == {"reset_ron_ohm": 575.0}
+    assert "gmin" in (tmp_path / "deck.err").read_text()
 
 
 def test_simulate_without_ngspice(tmp_path, monkeypatch):

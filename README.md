@@ -9,7 +9,7 @@ An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts 
                     │   folded-cascode OTA, CMFB  │          ├──▶│ comparator ├──────▶│ TSPC ├──┬──▶│ feedback DAC ├──▶ DACP, DACN
  DACP ───/\/\───────┘  Rdac   (same on the N side)│          │   └─────▲──────┘       └──▲───┘  │   └──────▲───────┘
                                                   └── OUTN ──┘         │ CLKC             │ CLKD │          │ FORCE
- CLK ──▶ kit buffer ──▶ CLKC ──▶ RC delay stage (about 3 ns) ──▶ CLKD ─┴──────────────────┘      │          │
+ CLK ──▶ kit buffer ──▶ CLKC ──▶ comparator DONE or backup ────▶ CLKD ─┴──────────────────┘      │          │
  RST_N ──▶ adc_controller (clocked by CLKD): 260-cycle sequence, ones counter ◀── BIT ───────────┘          │
                  └──▶ RST, FORCE (kit drivers) ───────────────────────────────────────────────────────────┘
                  └──▶ CODE[7:0], VALID
