@@ -129,7 +129,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit f85f662 (run A) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner. "Converter" is the converter configuration, where the integrator, the comparator and the DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged) and the flip-flop is a schematic with estimated wire loads. "Block" is each drawn block alone, extracted by Magic finger by finger, and the integrator's corners there include ss with low passives and ff with high passives. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist, and ``make overrange`` gave exact codes after an input of ±0.75 V at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery).
+The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit e274cd8 (run B) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner. "Converter" is the converter configuration, where the integrator, the comparator and the DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged) and the flip-flop and the CLKD generator are schematics with estimated wire loads. "Block" is each drawn block alone, extracted by Magic finger by finger, and the integrator's corners there include ss with low passives and ff with high passives. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist, and ``make overrange`` gave exact codes after an input of ±0.75 V at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery).
 
 .. list-table::
    :header-rows: 1
@@ -145,24 +145,24 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Loop unity-gain frequency (MHz)
      - at least 200
      -
-     - 238.5
-     - 234.1
+     - 238.4
+     - 233.9
      - ff with high passives
      - 17 %
      - met
    * - Loop phase margin (deg)
      - at least 55
      -
-     - 58.82
-     - 58.75
+     - 58.84
+     - 58.76
      - ff with high passives
      - 7 %
      - met
    * - CMFB loop phase margin (deg)
      - at least 45
      -
-     - 73.89
-     - 70.79
+     - 73.86
+     - 70.77
      - ss with low passives
      - 57 %
      - met
@@ -170,23 +170,23 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 200
      -
      -
-     - 207.5
+     - 207.4
      - ss, 1.08 V, 125 C
-     - 3.8 %
+     - 3.7 %
      - met
    * - Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row)
      - at least 200
      -
      -
-     - 204.9
+     - 204.8
      - ss, low passives
-     - 2.5 %
+     - 2.4 %
      - met
    * - Loop unity gain, ff with high passives, 1.08 V, 125 C (MHz, project row)
      - at least 200
      -
      -
-     - 219.0
+     - 218.9
      - ff, high passives
      - 9.5 %
      - met
@@ -194,7 +194,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 55
      -
      -
-     - 58.82
+     - 58.83
      - ff, 1.32 V, -40 C
      - 7 %
      - met
@@ -202,7 +202,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 55
      -
      -
-     - 59.72
+     - 59.73
      - ff, high passives
      - 9 %
      - met
@@ -210,7 +210,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 55
      -
      -
-     - 59.50
+     - 59.51
      - ss, low passives
      - 8 %
      - met
@@ -218,7 +218,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 45
      -
      -
-     - 71.63
+     - 71.61
      - ff, 1.08 V, 125 C
      - 59 %
      - met
@@ -226,7 +226,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 50
      -
      -
-     - 51.20
+     - 51.19
      - ss_cold
      - 2.4 %
      - met
@@ -273,10 +273,10 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Comparator decision at 10 mV overdrive (ns)
      - at most 2
      -
-     - 1.04
-     - 1.05
+     - 1.15
+     - 1.16
      - ss_cold
-     - 48 %
+     - 42 %
      - met
    * - Reset switch on-resistance (Ohm, project row)
      - at most 2000
@@ -286,13 +286,29 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - ss, low passives
      - 34 %
      - met
-   * - DAC rising and falling delay difference (ps, project row)
-     - at most 50
+   * - CLKD after the comparator output settles at 1 mV of overdrive, less the flip-flop's setup time (ns, project row)
+     - at least 0.3
      -
-     - 16.0
+     - 0.457
      -
      - ff_hot
-     - 68 %
+     - 52 %
+     - met
+   * - Latest feedback edge after CLKC in the loop (ns, project row)
+     - at most 3.75
+     -
+     - 3.02
+     -
+     - ss_cold
+     - 19 %
+     - met
+   * - Rising and falling feedback delay difference from CLKD in the loop (ps, project row)
+     - at most 50
+     -
+     - 29.3
+     -
+     - ff_hot
+     - 41 %
      - met
    * - Code error at codes 32, 128 and 224 (LSB)
      - at most 1
@@ -305,18 +321,18 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Power, supply and references, 40 MHz (mW)
      - at most 1.5
      -
-     - 0.688
+     - 0.699
      -
      - tt, code 128
-     - 54 %
+     - 53 %
      - met
    * - Code error, preset then repeat, 2 mismatch samples (LSB)
      - at most 2
      -
-     - 0
+     - 1
      -
-     - all three
-     -
+     - tt, sample 1
+     - 50 %
      - met
    * - Difference of the two codes (LSB)
      - 0
@@ -360,11 +376,11 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - met
    * - DNL over all 256 codes (LSB)
      - at most 0.5
-     - 0.23
+     - 0.15
      -
      -
      - ss_cold
-     - 55 %
+     - 70 %
      - met
    * - Model against transistors, centre of code 128 (LSB)
      - at most 1
@@ -381,6 +397,22 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      -
      - ss_cold and ff_hot
      -
+     - met
+   * - Model against transistors, code plus integrator state at the end of the count, centre of code 128 (LSB, project row)
+     - at most 0.25
+     - 0.114
+     -
+     -
+     - ff_hot
+     - 55 %
+     - met
+   * - The same at the centres of codes 16 and 240 (LSB, project row)
+     - at most 0.25
+     - 0.146
+     -
+     -
+     - ss_cold, code 240
+     - 41 %
      - met
    * - Controller bench failures, unknown outputs after reset
      - 0 and 0
@@ -410,9 +442,9 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at most 1.5
      -
      -
-     - 0.809
+     - 0.820
      - tt and the flow's fast corner
-     - 46 %
+     - 45 %
      - met
 
 Monotonicity
@@ -460,7 +492,7 @@ The resistors dominate, as expected of 100 kΩ input paths, and the noise is far
 Curves
 ------
 
-Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 1bd7001), and the run folder is printed under the curve. The transfer, loop-gain and decision-time curves are those of the fixed-bias design and have not been drawn again with the constant-gm bias. The layout picture is of the present design.
+Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 1bd7001), and the run folder is printed under the curve. The transfer, loop-gain and decision-time curves are those of the fixed-bias design with the fixed CLKD delay stage and have not been drawn again since. The layout picture is of the present design.
 
 .. image:: transfer.png
    :alt: Transfer curve, INL and DNL of the model at tt, ss_cold and ff_hot
@@ -471,7 +503,7 @@ Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet
 .. image:: decision-time.png
    :alt: Decision time of the extracted comparator against overdrive
 
-The layouts of the integrator (84 µm by 255 µm), the comparator (27 µm by 20 µm) and the feedback DAC (16 µm by 24.5 µm), drawn by ``doc/plot_layout.py`` from the GDS that ``make layout`` writes:
+The layouts of the integrator (84 µm by 255 µm), the comparator (30 µm by 20 µm) and the feedback DAC (16 µm by 24.5 µm), drawn by ``doc/plot_layout.py`` from the GDS that ``make layout`` writes:
 
 .. image:: integrator-layout.png
    :alt: Integrator layout
@@ -493,7 +525,7 @@ Model
 
 with the OTA gain A interpolated in dB between the gains measured at -0.3, 0 and +0.3 V of output, w the loop's unity gain, RC = (Rs + Rin) Cint, ratio = (Rdac + Ron) / (Rs + Rin), vos the OTA offset and vdac = -0.5 V for a one. Between two events the inputs are constant and the state is stepped exactly with the two roots of the equation. The comparator decides y against its offset on each rising CLK edge, after its decision time, and the flip-flop takes the held decision on CLKD. In the circuit CLKD follows each decision, so it comes later at a small overdrive. The model takes the mean CLKD delay over the cycles of a run near mid-scale, and the DAC switches after that delay plus the measured mean delay from CLKD of a rising or a falling bit. RST holds y at zero, and FORCE holds the DAC in the one state through the same drivers.
 
-The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks, with the integrator drawn (``measure/model_params.py``), and sweeps the model over the whole range in steps of 0.025 LSB. Run A gave:
+The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks, with the integrator drawn (``measure/model_params.py``), and sweeps the model over the whole range in steps of 0.025 LSB. Run B gave:
 
 .. list-table::
    :header-rows: 1
@@ -511,9 +543,9 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - 0.002
      - 0.002
    * - Loop unity gain (MHz)
-     - 265.0
-     - 264.6
-     - 238.5
+     - 264.8
+     - 264.5
+     - 238.4
    * - (Rs + Rin) Cint (ns)
      - 101.9
      - 122.1
@@ -523,25 +555,33 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - 0.9980
      - 0.9978
    * - Comparator offset (mV)
-     - 0.33
-     - 0.18
-     - 0.53
+     - 0.21
+     - 0.12
+     - 0.29
    * - Comparator decision at 10 mV (ns)
-     - 0.75
-     - 1.04
-     - 0.61
-   * - CLKD after CLKC (ns)
-     - 3.23
-     - 4.46
-     - 2.61
+     - 0.82
+     - 1.15
+     - 0.67
+   * - CLKD after CLKC, mean in the loop (ns)
+     - 1.55
+     - 2.35
+     - 1.18
    * - DAC after CLKC, rising and falling bit (ns)
-     - 3.69, 3.66
-     - 5.28, 5.28
-     - 2.92, 2.89
+     - 1.99, 1.97
+     - 3.09, 3.07
+     - 1.48, 1.45
+   * - Latest DAC edge in the loop (ns)
+     - 2.15
+     - 3.02
+     - 1.53
    * - INL, DNL (LSB)
-     - 0.34, 0.18
-     - 0.39, 0.23
-     - 0.44, 0.15
+     - 0.34, 0.10
+     - 0.39, 0.15
+     - 0.44, 0.08
+   * - Non-monotonic places, widest band (LSB)
+     - 24, 0.075
+     - 43, 0.125
+     - 18, 0.050
 
 A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``, and
 
@@ -549,4 +589,4 @@ A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``,
 
    vvp -n build/model/sweep.vvp +params=PARAMETERS +inputs=INPUTS +codes=CODES
 
-converts each differential input of INPUTS (one value in volts a line) and writes the input, its code and the integrator's differential state at the last clock edge before VALID to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres took 0.7 to 1.1 CPU seconds in run A.
+converts each differential input of INPUTS (one value in volts a line) and writes the input, its code and the integrator's differential state at the last clock edge before VALID to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres took 0.7 to 1.2 CPU seconds in run B.
