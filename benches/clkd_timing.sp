@@ -25,15 +25,15 @@ Rinn srcn inn {rsrc}
 Cinp inp 0 {cnode}
 Cinn inn 0 {cnode}
 
-* the modulator's decision path with its wire loads
+* the modulator's decision path with its wire loads, the dac into the 100 kohm rdac at the summing nodes
 Xcomparator inp inn clkc q qb done vdd 0 comparator
 Xgenerator clkc done clkd vdd 0 clkd_generator
 Xflipflop q clkd bit bitb vdd 0 tspc_dff
 Xdac bit 0 vrefp vrefn dacp dacn vdd 0 feedback_dac
 Vrefp vrefp 0 0.85
 Vrefn vrefn 0 0.35
-Rdacp dacp vground 7.6k
-Rdacn dacn vground 7.6k
+Rdacp dacp vground 100k
+Rdacn dacn vground 100k
 Vground vground 0 0.6
 Cclkc clkc 0 15f
 Cclkd clkd 0 10f

@@ -12,7 +12,7 @@ xbackup_r CLKC backup_rc VSS rppd w=0.5u l=53u b=0      $ 28 kohm
 xbackup_c backup_rc VSS cap_cmim w=11.5u l=11.5u        $ 200 ff, 3.2 ns at low passives, past the slowest completion
 xbackup_buffer backup_late backup_rc VDD VSS sg13g2_buf_1
 
-* CLKD = done_late or (CLKC and backup_late), so CLKD falls with CLKC whichever edge raised it
+* CLKD = done_late or (CLKC and backup_late); the backup term drops with CLKC, so CLKD falls once the comparator resets
 xclkd CLKD CLKC backup_late done_late VDD VSS sg13g2_a21o_2
 
 .ends clkd_generator

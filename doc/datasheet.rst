@@ -97,7 +97,7 @@ Conversions follow one another while RST_N is high. While RST_N is low, RST and 
    * - Latest DAC output edge after CLKC in the loop
      - 1.53 ns to 3.02 ns (ff_hot to ss_cold), against 3.75 ns (0.15 of a period)
    * - DAC output edge after CLKC at 1 mV of overdrive
-     - 1.67 ns to 3.62 ns (ff_hot to ss_cold)
+     - 1.67 ns to 3.63 ns (ff_hot to ss_cold)
    * - Difference of the rising and falling DAC delays from CLKD, in the loop
      - 21 ps to 29 ps
    * - Backup CLKD edge after CLKC

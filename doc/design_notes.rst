@@ -204,7 +204,7 @@ The integrator's loop and gain benches ran at the crossings that the locked corn
 
 The unity gain spreads by 1.60 times over these crossings and the locked corners, from 204.9 MHz to 327.2 MHz, against 1.8 times on the fixed bias. At ss, 1.08 V and high passives it falls from 264.5 MHz at -40 C to 207.5 MHz at 125 C, against 320.7 MHz to 204.9 MHz on the fixed bias. It still falls hot, because the tracking sources carry only three quarters of the tail's rise and the cascode branch, whose transconductance sets the folding pole, loses current hot by design. Every loop row holds at every crossing. The OTA gain misses 50 dB hot at 1.08 V (see Gain and headroom hot at the low supply). The comparator, the DAC and the reset switch are in the converter's table below.
 
-The converter's short benches, the timing and model benches and a conversion at the centre of code 128 ran at the same ten crossings through ``make crossings`` on ``benches/crossings.toml``, which includes ``signoff/adc.toml``: the integrator as Magic's netlist with its parallel fingers merged, the comparator and the DAC as their extractions, and the flip-flop and the CLKD generator as schematics with estimated wire loads. The model bench at ss with low passives first stopped at both its -40 C and its 125 C runs, where KLU missed the gain bench's -0.30 V operating point; those two sets of short benches were run again after the gain bench moved to the sparse solver (``signoff sim benches/crossings.toml loop gain startup comparator dac switch timing model --corner ss_passives_low,ff_passives_high`` with and without ``--at vdd=1.08 --at temp=125``). The conversions were run again once the controller's d_cosim delay became 100 ps (``signoff sim benches/crossings.toml conversion --at input_code=128`` with each crossing's own options, and ``fast --corner ss_cold --at temp=125``). All of these are on the sources of this change. The start-up, loop and gain figures agree with the table above within the difference between the two views of the integrator.
+The converter's short benches, the timing and model benches and a conversion at the centre of code 128 ran at the same ten crossings through ``make crossings`` on ``benches/crossings.toml``, which includes ``signoff/adc.toml``: the integrator as Magic's netlist with its parallel fingers merged, the comparator and the DAC as their extractions, and the flip-flop and the CLKD generator as schematics with estimated wire loads. The model bench at ss with low passives first stopped at both its -40 C and its 125 C runs, where KLU missed the gain bench's -0.30 V operating point; those two sets of short benches were run again after the gain bench moved to the sparse solver (``signoff sim benches/crossings.toml loop gain startup comparator dac switch timing model --corner ss_passives_low,ff_passives_high`` with and without ``--at vdd=1.08 --at temp=125``). The conversions were run again once the controller's d_cosim delay became 100 ps (``signoff sim benches/crossings.toml conversion --at input_code=128`` with each crossing's own options, and ``fast --corner ss_cold --at temp=125``). The timing bench was run again at the locked corners and every crossing after its DAC load was corrected (see Converter benches, DAC load of the timing bench). All of these are on the sources of this change. The start-up, loop and gain figures agree with the table above within the difference between the two views of the integrator.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ The converter's short benches, the timing and model benches and a conversion at 
      - 6.6
      - 0.80
      - 2.69
-     - 3.35
+     - 3.36
      - 25.5
      - 4.03
      - 0.74, 0.12
@@ -294,7 +294,7 @@ The converter's short benches, the timing and model benches and a conversion at 
      - 16.6
      - 0.71
      - 2.65
-     - 3.25
+     - 3.26
      - 40.6
      - 3.64
      - 0.64, 0.12
@@ -307,7 +307,7 @@ The converter's short benches, the timing and model benches and a conversion at 
      - 0.8
      - 0.55
      - 1.96
-     - 2.14
+     - 2.15
      - 16.3
      - 3.38
      - 0.54, 0.10
@@ -410,7 +410,7 @@ Path of the cosimulated controller
 Loop delay
 ----------
 
-CLKD rises on the first of two edges. The comparator's completion output DONE (a NAND of its set and reset inverters, high once either latch output has passed its inverter) goes through an RC of 0.55 ns into a kit buffer, which covers the SR latch's last gate, the flip-flop's setup time and the 0.3 ns margin at every transistor corner, and spreads only with the passives. A late backup from CLKC through a 28 kOhm and 200 fF RC (3.2 ns to 5.1 ns) raises CLKD if a decision never completes. The two meet in a kit a21o gate, CLKD = DONE' or (CLKC and backup), so CLKD falls 2.5 ns to 3.7 ns after CLKC, once the comparator has reset, whichever edge raised it. The backup comes before CLKC falls even at 80 MHz, so the controller keeps its clock.
+CLKD rises on the first of two edges. The comparator's completion output DONE (a NAND of its set and reset inverters, high once either latch output has passed its inverter) goes through an RC of 0.55 ns into a kit buffer, which covers the SR latch's last gate, the flip-flop's setup time and the 0.3 ns margin at every transistor corner, and spreads only with the passives. A late backup from CLKC through a 28 kOhm and 200 fF RC (3.2 ns to 5.1 ns) raises CLKD if a decision never completes. The two meet in a kit a21o gate, CLKD = DONE' or (CLKC and backup), so CLKD falls 1.9 ns to 4.7 ns after CLKC over the corners and crossings, once the comparator has reset, whichever edge raised it. The backup comes before CLKC falls even at 80 MHz, so the controller keeps its clock.
 
 Fixed delay stage over the passive corners
    CLKD came from a 20 kOhm and 200 fF RC stage into a kit buffer. At ss_cold, with the high passives, CLKD followed CLKC by 4.46 ns and the DAC by 5.28 ns (0.21 T), and the INL sweep at tt had 53 places where a higher input gave a lower code, in bands up to 0.150 LSB (0.225 LSB at ss_cold), from ``signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot`` on a worktree of commit 3c2bad4 with the band measurement of this change. The stage spreads 1.54 times over the passive corners and temperature, so no fixed RC brings the DAC within 3.75 ns at high passives and still follows the slowest decision at low passives. CLKD now follows the comparator's completion, as above.
@@ -452,6 +452,9 @@ Start-up presets collapsed
 
 Preset at the old common mode
    After the output common mode moved to 0.5375 V, the repeat bench still preset the outputs at 0.8 V and 0.4 V, a common mode of 0.6 V that the integrator no longer holds in operation. The first reset then carried a 62 mV common-mode step as well as the differential preset, the two conversions of one run left the reset with different residues (-0.71 mV and -2.06 mV at ss_cold) and the codes of tt and ss_cold sample 1 differed by one (``conversion_repeat`` in ``.ci/run`` on commit b524c1d). The preset is now 0.7375 V and 0.3375 V, the same 0.4 V differential about the operating common mode. Both residues then agree within 0.04 mV and both codes are equal at every corner (``signoff sim signoff/adc.toml repeat --corner tt,ss_cold,ff_hot``).
+
+DAC load of the timing bench
+   The first timing bench loaded each DAC output with 7.6 kOhm to the summing node instead of the 100 kOhm of Rdac. The load moved the DAC edge at 1 mV of overdrive by less than 10 ps and left CLKD, the margin and the backup edge as they were, and the bench now uses 100 kOhm.
 
 Model and its parameters
 ------------------------

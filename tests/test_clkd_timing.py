@@ -11,12 +11,12 @@ VDD = 1.2
 
 def test_decision_from_a_real_log():
     found = clkd_timing.read_decision((CASES / "clkd_timing.log").read_text())
-    assert found["settled_up_ns"] == pytest.approx(0.7345, abs=1e-3)
-    assert found["clkd_up_ns"] == pytest.approx(1.545, abs=1e-3)
-    assert found["settled_down_ns"] == pytest.approx(0.742, abs=1e-3)
-    assert found["clkd_down_ns"] == pytest.approx(1.5542, abs=1e-3)
-    assert found["backup_ns"] == pytest.approx(3.8445, abs=1e-3)
-    assert found["clkd_fall_ns"] > 0
+    assert found["settled_up_ns"] == pytest.approx(1.0777, abs=1e-3)
+    assert found["clkd_up_ns"] == pytest.approx(1.8186, abs=1e-3)
+    assert found["settled_down_ns"] == pytest.approx(1.0899, abs=1e-3)
+    assert found["clkd_down_ns"] == pytest.approx(1.8254, abs=1e-3)
+    assert found["backup_ns"] == pytest.approx(3.8494, abs=1e-3)
+    assert found["clkd_fall_ns"] == pytest.approx(2.8102, abs=1e-3)
 
 
 def decision_log(q_up=0.7e-9, qb_up=0.75e-9, clkd_up=1.5e-9, q_down=0.8e-9, qb_down=0.7e-9, clkd_down=1.6e-9):
@@ -55,8 +55,8 @@ def test_margin_takes_each_edge_with_its_own_setup_in_either_order():
 
 def test_setup_log_from_a_real_run():
     found = clkd_timing.read_setup((CASES / "setup_time.log").read_text(), VDD)
-    assert found["rise"] == pytest.approx(96.56e-12, rel=1e-3)
-    assert found["fall"] == pytest.approx(110.16e-12, rel=1e-3)
+    assert found["rise"] == pytest.approx(96.59e-12, rel=1e-3)
+    assert found["fall"] == pytest.approx(110.81e-12, rel=1e-3)
 
 
 def setup_log(rise_end=1.2, fall_end=0.0, rise_before=0.0, fall_before=1.2):
