@@ -58,13 +58,8 @@ sim: all $(PYTHON)
 pytest: rtl model $(PYTHON)
 	$(PYTHON) -m pytest tests
 
-# the configurations run side by side, since the converter's long conversions leave cores idle at their end,
-# and each one's output is printed whole once all have finished
 signoff: all $(PYTHON)
-	@status=0; pids=""; for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -544,6 +544,6 @@ Constant-gm bias and CPU time
    With the constant-gm bias, its cascodes and start-up devices, and the split folding sources, a tt conversion at code 128 on the merged netlist takes 450 CPU-s run alone, 1.70 CPU-s a cycle, against 344 s before (``ngspice -b`` on the deck that ``signoff`` wrote in the sign-off run of commit 973fa5c, with and without ``rshunt=1e10``, which gave 450.0 s and 450.6 s). The whole ``.ci/run`` on a clean clone of commit f85f662 took 2,337 s (39.0 minutes) on 8 cores, against 1,644 s on commit 1bd7001, because the converter's spec group took 1,783 s instead of 1,297 s. On a 2-core machine the transistor conversions alone need about 95 minutes, close to CI's 120.
 
 Completion-timed CLKD and CPU time
-   With the CLKD generator and the comparator's completion gate, a tt conversion at code 128 takes 539 CPU-s run alone, 2.04 CPU-s a cycle, against 450 s before (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=128``, user and system time of the whole command, on the sources of run B of the README). The about 6,600 transistor cycles of a sign-off then need about 13,500 CPU-s, which a 2-core machine can't finish within the 120 minutes of CI together with the rest of ``.ci/run``. On 8 cores the whole ``.ci/run`` took 46.1 minutes with the configurations run one after another, and the three configurations now run side by side.
+   With the CLKD generator and the comparator's completion gate, a tt conversion at code 128 takes 539 CPU-s run alone, 2.04 CPU-s a cycle, against 450 s before (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=128``, user and system time of the whole command, on the sources of run B of the README). The about 6,600 transistor cycles of a sign-off then need about 13,500 CPU-s, which a 2-core machine can't finish within the 120 minutes of CI together with the rest of ``.ci/run``. On 8 cores the whole ``.ci/run`` took 46.1 minutes with the configurations run one after another (run B of the README), over the 45 minutes aimed at. Run side by side, so that the integrator's benches could use the cores that the converter's last conversions leave idle, it took 47.1 minutes (run D), because the two runs slowed each other from the start, and the configurations run one after another again.
 
 A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own with the integrator schematic (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle, and 344 s with the drawn integrator through its merged extraction under KLU. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In the whole ``.ci/run`` on a clean clone of commit 1bd7001 (8 cores), one typical conversion took 281 s to 324 s of wall time, one repeat run (524 cycles) 616 s to 693 s, one 80 MHz run 349 s to 378 s and one agreement run, with its block parameters beside it, 315 s to 403 s. These add up to about 8,500 s, so a 2-core machine needs about 75 minutes for them. The whole run took 1,644 s, of which the converter's spec group took 1,297 s and the integrator's configuration about 200 s. With the integrator schematic and three agreement conversions it had taken 2,111 s on commit 5782559, when the sparse solver also ran the integrator's own benches on Magic's netlist.
