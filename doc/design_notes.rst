@@ -416,10 +416,10 @@ Fixed delay stage over the passive corners
    CLKD came from a 20 kOhm and 200 fF RC stage into a kit buffer. At ss_cold, with the high passives, CLKD followed CLKC by 4.46 ns and the DAC by 5.28 ns (0.21 T), and the INL sweep at tt had 53 places where a higher input gave a lower code, in bands up to 0.150 LSB (0.225 LSB at ss_cold), from ``signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot`` on a worktree of commit 3c2bad4 with the band measurement of this change. The stage spreads 1.54 times over the passive corners and temperature, so no fixed RC brings the DAC within 3.75 ns at high passives and still follows the slowest decision at low passives. CLKD now follows the comparator's completion, as above.
 
 Kit delay cells as the margin
-   With DONE into one kit delay cell, CLKD came 0.05 ns to 0.12 ns after the settled SR latch output with sg13g2_dlygate4sd1_1 and 0.21 ns to 0.37 ns with sg13g2_dlygate4sd3_1, from ff at 1.32 V and -40 C to ss_cold at 1 mV of overdrive, against the flip-flop's setup time plus 0.3 ns. A chain of such cells would double at ss and add edges to every cycle. The margin is an RC into a buffer instead.
+   With DONE into one kit delay cell, CLKD came 0.05 ns to 0.12 ns after the settled SR latch output with sg13g2_dlygate4sd1_1 (ff_hot to ss_cold) and 0.21 ns to 0.37 ns with sg13g2_dlygate4sd3_1 (ff at 1.32 V and -40 C to ss_cold), at 1 mV of overdrive in an early copy of the timing deck on the comparator schematic, against the flip-flop's setup time plus 0.3 ns. A chain of such cells would double at ss and add edges to every cycle. The margin is an RC into a buffer instead.
 
 Margin RC too slow at the low supply
-   An 8 kOhm and 100 fF margin RC gave 0.70 ns of margin at ff, 1.32 V, -40 C, but 1.52 ns at ss_cold, where the buffer switches late on the slow edge at 1.08 V, which put the DAC edge 3.39 ns after CLKC at 1 mV. At 5.5 kOhm the margin is 0.46 ns to 1.07 ns and the latest in-loop DAC edge 3.02 ns (``clkd_margin`` and ``dac_edge`` below).
+   With an 8 kOhm and 100 fF margin RC, CLKD came 0.70 ns after the settled output at ff, 1.32 V, -40 C, but 1.52 ns at ss_cold, where the buffer switches late on the slow edge at 1.08 V, which put the DAC edge 3.39 ns after CLKC at 1 mV (early timing deck, comparator schematic). At 5.5 kOhm the margin is 0.46 ns to 1.07 ns and the latest in-loop DAC edge 3.02 ns (``clkd_margin`` and ``dac_edge`` below).
 
 One millivolt about zero instead of about the trip point
    The first timing bench stepped the comparator's input to +1 mV and -1 mV. On the drawn comparator, whose trip point then sat at -1.39 mV, the -1 mV decision never came. The bench now finds both trip points (after a one and after a zero) by the bisection of the model's offset deck and applies 1 mV beyond each.

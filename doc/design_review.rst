@@ -96,7 +96,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - medium
      - Nine agreement conversions and the drawn integrator at 1.5 times the schematic's CPU would make about 7,100 transistor cycles, over the 30-minute aim on eight cores and about 110 CPU minutes on two.
      - Mid-scale at every corner and the two end codes at ss_cold and ff_hot only, seven agreement conversions. The drawn integrator is simulated through Magic's netlist with its parallel fingers merged, under the KLU solver, at 1.05 times the schematic's CPU at tt.
-     - The CI wall time recorded in the README: 1,644 s (27.4 minutes) for the whole ``.ci/run`` on a clean clone of commit 1bd7001 on 8 cores, with about 8,500 s of transistor conversions.
+     - The CI wall time recorded in the README: 1,644 s (27.4 minutes) for the whole ``.ci/run`` on a clean clone of commit 1bd7001 on 8 cores, with about 8,500 s of transistor conversions. With the drawn integrator, the constant-gm bias and the completion-timed CLKD it is 2,764 s and 2,912 s (46.1 and 48.5 minutes, runs B and E of the README), over the 45 minutes, and stands in ``signoff/pending`` as ``ci_wall_time``.
    * - W2
      - medium
      - The loop phase margin at ff with high passives, 1.32 V and -40 C was 55.56 deg on the extracted integrator with a fixed bias, 0.56 deg above the row, and no corner of the project held that crossing.

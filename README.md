@@ -77,7 +77,7 @@ make test    # unit tests of the measurements, then signoff run on each configur
 
 Longer runs outside CI are make targets: `make crossings` (the short benches, the timing and model benches and a conversion at the centre of code 128 at the supply, temperature and passive crossings, and the 80 MHz conversion at ss, 1.08 V, 125 C), `make montecarlo` (30 offset samples on each netlist and 10 repeat runs at tt), `make overrange` (a conversion beyond full scale of either sign followed by one at code 128, at three corners), `make datasheet` (the curves and the noise estimate of doc/datasheet.rst), `make layout-rules` and `make pictures` (the layout PNGs in doc/). The model runs alone in seconds, as doc/datasheet.rst describes under Model.
 
-`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit e274cd8 with an empty HOME it took 2,764 s (46.1 minutes) on 8 cores (run B), over the 45 minutes aimed at, with the three configurations run one after another. The converter's spec group took 2,108 s, its planted faults 237 s, the integrator's configuration about 364 s and the comparator's about 20 s. The transistor conversions set that time: the three typical conversions took 516 s to 596 s of wall time each, the six preset-then-repeat runs 1,038 s to 1,120 s, the three 80 MHz runs 544 s to 571 s and the seven agreement runs 475 s to 657 s, with the rest of the benches sharing the 8 cores. Run side by side, the three configurations took longer still: 2,823 s (47.1 minutes, run D on commit f14c8d4, where the converter's spec group alone took 2,518 s), so `make test` runs them one after another. A typical conversion at tt takes 539 CPU-s run alone (2.04 CPU-s a cycle, `signoff sim signoff/adc.toml conversion --corner tt --at input_code=128` on the sources of run B), against 450 s before the CLKD generator and the comparator's completion gate, so the about 6,600 transistor cycles of a sign-off need about 13,500 CPU-s. On a 2-core machine those runs alone would need about 112 minutes, and the whole `.ci/run` would exceed the 120 minutes that CI has. The integrator's extracted netlist costs so little only because its fingers are merged and ngspice uses KLU (design notes, Extracted conversions).
+`bash .ci/run` does both on a fresh machine, after installing the Debian packages that it needs, and prints `signoff/pending`. On a clean clone of commit e274cd8 with an empty HOME it took 2,764 s (46.1 minutes) on 8 cores (run B), over the 45 minutes aimed at, with the three configurations run one after another. The converter's spec group took 2,108 s, its planted faults 237 s, the integrator's configuration about 364 s and the comparator's about 20 s. The transistor conversions set that time: the three typical conversions took 516 s to 596 s of wall time each, the six preset-then-repeat runs 1,038 s to 1,120 s, the three 80 MHz runs 544 s to 571 s and the seven agreement runs 475 s to 657 s, with the rest of the benches sharing the 8 cores. Run side by side, the three configurations took longer still: 2,823 s (47.1 minutes, run D on commit f14c8d4, where the converter's spec group alone took 2,518 s), so `make test` runs them one after another. The last run, on a clean clone of commit d0815e3 with the configurations one after another (run E, the same figures as run B), took 2,912 s (48.5 minutes): the converter's spec group 2,224 s, its faults 252 s and the integrator's configuration about 390 s. A typical conversion at tt takes 539 CPU-s run alone (2.04 CPU-s a cycle, `signoff sim signoff/adc.toml conversion --corner tt --at input_code=128` on the sources of run B), against 450 s before the CLKD generator and the comparator's completion gate, so the about 6,600 transistor cycles of a sign-off need about 13,500 CPU-s. On a 2-core machine those runs alone would need about 112 minutes, and the whole `.ci/run` would exceed the 120 minutes that CI has. The integrator's extracted netlist costs so little only because its fingers are merged and ngspice uses KLU (design notes, Extracted conversions).
 
 | Folder | Contents |
 |---|---|
