@@ -103,15 +103,7 @@ def find_setup(setting):
 
 def find_decision(setting):
     """The decision path at 1 mV beyond the comparator's own trip points, each taken after the opposite decision."""
-    runs = iter(range(model_params.TRIP_STEPS))
-
-    def decide(after_one, after_zero):
-        settings = {"after_one": f"{after_one:.9e}", "after_zero": f"{after_zero:.9e}"}
-        log = model_params.run_bench(setting, "model_comparator_offset.sp", f"trip_{next(runs)}", settings)
-        return (model_params.held_decision(log, "after_one", setting["vdd"]),
-                model_params.held_decision(log, "after_zero", setting["vdd"]))
-
-    after_one, after_zero = model_params.trip_points(decide)
+    after_one, after_zero = model_params.comparator_trips(setting, "trip")
     settings = {"up_input": f"{after_zero + OVERDRIVE_V:.9e}", "down_input": f"{after_one - OVERDRIVE_V:.9e}"}
     log = model_params.run_bench(setting, "clkd_timing.sp", "clkd_timing", settings)
     return {**read_decision(log), "trip_after_one_mv": 1e3 * after_one, "trip_after_zero_mv": 1e3 * after_zero}

@@ -330,16 +330,21 @@ def trip_points(decide, span=TRIP_SPAN_V, steps=TRIP_STEPS):
     return [(a + b) / 2 for a, b in zip(low, high)]
 
 
-def offset_job(setting):
+def comparator_trips(setting, prefix):
+    """The comparator's trip points after a one and after a zero, in volts, from runs of the offset deck."""
     runs = iter(range(TRIP_STEPS))
 
     def decide(after_one, after_zero):
-        name = f"model_offset_{next(runs)}"
+        name = f"{prefix}_{next(runs)}"
         settings = {"after_one": f"{after_one:.9e}", "after_zero": f"{after_zero:.9e}"}
         log = run_bench(setting, "model_comparator_offset.sp", name, settings)
         return held_decision(log, "after_one", setting["vdd"]), held_decision(log, "after_zero", setting["vdd"])
 
-    trips = trip_points(decide)
+    return trip_points(decide)
+
+
+def offset_job(setting):
+    trips = comparator_trips(setting, "model_offset")
     return {"comparator_offset_mv": 1e3 * sum(trips) / len(trips)}
 
 
