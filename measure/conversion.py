@@ -95,6 +95,16 @@ def ideal_codes(input_diff_v, conversions, first_input_diff_v=None):
     return ideal
 
 
+def shared_span(found, first_input_diff_v, input_diff_v):
+    """Input span in LSB that the first two conversions show to lie within one code, 0 where their codes differ.
+
+    Over 1 LSB it bounds that code's DNL from below.
+    """
+    if found[0] != found[1]:
+        return 0.0
+    return abs(input_diff_v - first_input_diff_v) * 2**CODE_BITS / FULL_SCALE_V
+
+
 def figures(folder):
     folder = Path(folder)
     input_diff_v, expected, first_input_diff_v = read_log(folder / "run.log")
@@ -113,6 +123,7 @@ def figures(folder):
     # a conversion after one at another input is judged on its own, as the recovery from the first
     if first_input_diff_v is not None:
         lines += [f"recovery_error_lsb = {error}" for error in errors[1:]]
+        lines.append(f"shared_code_span_lsb = {shared_span(found, first_input_diff_v, input_diff_v):.4f}")
     elif expected > 1:
         lines.append(f"code_difference_lsb = {max(found) - min(found)}")
     return lines

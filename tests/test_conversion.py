@@ -124,3 +124,19 @@ def test_missing_column_fails(tmp_path):
     (tmp_path / "codes.txt").write_text("\n".join(cut) + "\n")
     with pytest.raises(conversion.MeasurementError):
         conversion.figures(tmp_path)
+
+
+def test_shared_span_when_two_inputs_give_one_code(tmp_path):
+    # +0.635 mV and +6.689 mV lie 1.5498 lsb apart, on either side of the edge between codes 128 and 129
+    write_run(tmp_path, [(10, 128), (20, 128)], input_diff_v=6.689e-3, first_input_diff_v=0.635e-3)
+    assert "shared_code_span_lsb = 1.5498" in conversion.figures(tmp_path)
+    write_run(tmp_path, [(10, 128), (20, 129)], input_diff_v=6.689e-3, first_input_diff_v=0.635e-3)
+    assert "shared_code_span_lsb = 0.0000" in conversion.figures(tmp_path)
+    write_run(tmp_path, [(10, 129), (20, 129)], input_diff_v=0.635e-3, first_input_diff_v=6.689e-3)
+    assert "shared_code_span_lsb = 1.5498" in conversion.figures(tmp_path)
+
+
+def test_shared_span_needs_both_conversions(tmp_path):
+    write_run(tmp_path, [(10, 128)], input_diff_v=6.689e-3, conversions=2, first_input_diff_v=0.635e-3)
+    with pytest.raises(conversion.MeasurementError):
+        conversion.figures(tmp_path)
