@@ -80,8 +80,9 @@ datasheet: all $(PYTHON)
 	$(PYTHON) doc/plot_curves.py decision build/datasheet/decision/spec/values.csv doc/decision-time.png
 	signoff sim benches/datasheet.toml noise --corner tt --out build/datasheet/noise
 
-# short benches, the model and a mid-scale conversion at the supply and temperature crossings, with the passives
-# at the transistors' corner and against it, on the drawn blocks
+# short benches, the model, a mid-scale conversion, the model against the transistors at codes whose integrator
+# returns near the threshold often, and the width of code 128, at the supply and temperature crossings, with the
+# passives at the transistors' corner and against it, on the drawn blocks
 CROSSING_BENCHES := loop gain startup comparator dac switch timing model
 CROSSINGS := hot_low_supply cold_high_supply passives passives_hot_low_supply passives_cold_high_supply
 hot_low_supply := --corner ss_cold,ff_hot --at vdd=1.08 --at temp=125
@@ -89,9 +90,12 @@ cold_high_supply := --corner ss_cold,ff_hot --at vdd=1.32 --at temp=-40
 passives := --corner ss_passives_low,ff_passives_high
 passives_hot_low_supply := --corner ss_passives_low,ff_passives_high --at vdd=1.08 --at temp=125
 passives_cold_high_supply := --corner ss_passives_low,ff_passives_high --at vdd=1.32 --at temp=-40
+CROSSING_CODES := 130,172
 crossings: all $(PYTHON)
 	-$(foreach crossing,$(CROSSINGS),signoff sim benches/crossings.toml $(CROSSING_BENCHES) $($(crossing)) --out build/crossings/$(crossing);)
 	-$(foreach crossing,$(CROSSINGS),signoff sim benches/crossings.toml conversion --at input_code=128 $($(crossing)) --out build/crossings/$(crossing)_conversion &) wait
+	-$(foreach crossing,$(CROSSINGS),signoff sim benches/crossings.toml agreement --at input_code=$(CROSSING_CODES) $($(crossing)) --out build/crossings/$(crossing)_agreement;)
+	-$(foreach crossing,$(CROSSINGS),signoff sim benches/crossings.toml code_width $($(crossing)) --out build/crossings/$(crossing)_code_width;)
 	-signoff sim benches/crossings.toml fast --corner ss_cold --at temp=125 --out build/crossings/fast_slow_hot
 
 # a conversion beyond full scale of either sign and at once one at the centre of code 128, at each corner

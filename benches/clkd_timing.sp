@@ -26,8 +26,8 @@ Cinp inp 0 {cnode}
 Cinn inn 0 {cnode}
 
 * the modulator's decision path with its wire loads, the dac into the 100 kohm rdac at the summing nodes
-Xcomparator inp inn clkc q qb done vdd 0 comparator
-Xgenerator clkc done clkd vdd 0 clkd_generator
+Xcomparator inp inn clkc q qb vdd 0 comparator
+Xgenerator clkc clkd vdd 0 clkd_generator
 Xflipflop q clkd bit bitb vdd 0 tspc_dff
 Xdac bit 0 vrefp vrefn dacp dacn vdd 0 feedback_dac
 Vrefp vrefp 0 0.85
@@ -46,19 +46,16 @@ Bdac dac 0 v=v(dacp)-v(dacn)
 
 * a one in the second cycle and a zero in the fourth, timed from CLKC
 * settled: q and qb within a tenth of the supply of their new levels
-.meas tran done_up_s trig v(clkc) val={vdd/2} rise=2 targ v(done) val={vdd/2} rise=1 td=29n
 .meas tran q_up_s trig v(clkc) val={vdd/2} rise=2 targ v(q) val={0.9*vdd} rise=1 td=29n
 .meas tran qb_up_s trig v(clkc) val={vdd/2} rise=2 targ v(qb) val={0.1*vdd} fall=1 td=29n
 .meas tran clkd_up_s trig v(clkc) val={vdd/2} rise=2 targ v(clkd) val={vdd/2} rise=1 td=29n
 .meas tran dac_up_s trig v(clkc) val={vdd/2} rise=2 targ v(dac) val=0 fall=1 td=29n
-.meas tran done_down_s trig v(clkc) val={vdd/2} rise=4 targ v(done) val={vdd/2} rise=1 td=79n
 .meas tran q_down_s trig v(clkc) val={vdd/2} rise=4 targ v(q) val={0.1*vdd} fall=1 td=79n
 .meas tran qb_down_s trig v(clkc) val={vdd/2} rise=4 targ v(qb) val={0.9*vdd} rise=1 td=79n
 .meas tran clkd_down_s trig v(clkc) val={vdd/2} rise=4 targ v(clkd) val={vdd/2} rise=1 td=79n
 .meas tran dac_down_s trig v(clkc) val={vdd/2} rise=4 targ v(dac) val=0 rise=1 td=79n
 
-* the backup edge alone, and CLKD's fall after CLKC's
-.meas tran backup_s trig v(clkc) val={vdd/2} rise=2 targ v(xgenerator.backup_late) val={vdd/2} rise=1 td=29n
+* CLKD's fall after CLKC's
 .meas tran clkd_fall_s trig v(clkc) val={vdd/2} fall=2 targ v(clkd) val={vdd/2} fall=1 td=41n
 
 .end

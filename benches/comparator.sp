@@ -5,6 +5,9 @@ comparator decision time at 10 mV overdrive after a full-scale opposite decision
 .param rsrc=2k
 .param cnode=0.2p
 .param overdrive=0.01
+* inputs of the two timed decisions, the overdrive either side of zero unless set apart
+.param up_input={overdrive}
+.param down_input={-overdrive}
 
 Vdd vdd 0 {vdd}
 
@@ -17,7 +20,7 @@ Rclkd clkdsrc clkdin 100
 Xbufd clkd clkdin vdd 0 sg13g2_buf_4
 
 * differential input, stepped in each reset half
-Vdiff diff 0 pwl(0 0.4 20n 0.4 20.1n -0.4 45n -0.4 45.1n {overdrive} 70n {overdrive} 70.1n 0.4 95n 0.4 95.1n {-overdrive})
+Vdiff diff 0 pwl(0 0.4 20n 0.4 20.1n -0.4 45n -0.4 45.1n {up_input} 70n {up_input} 70.1n 0.4 95n 0.4 95.1n {down_input})
 Bsrcp srcp 0 v={vcm}+v(diff)/2
 Bsrcn srcn 0 v={vcm}-v(diff)/2
 
@@ -29,8 +32,7 @@ Rinn srcn inn {rsrc}
 Cinp inp 0 {cnode}
 Cinn inn 0 {cnode}
 
-Xdut inp inn clkc q qb done vdd 0 comparator
-Cdone done 0 3f
+Xdut inp inn clkc q qb vdd 0 comparator
 
 * flip-flop on CLKD with the dac drivers as load
 Xdff q clkd bit bitb vdd 0 tspc_dff
@@ -45,7 +47,7 @@ Bkickd kickd 0 v=v(kickp)-v(kickn)
 
 .tran 10p 125n
 
-* decision, 10 mV up in the third cycle and down in the fifth
+* decision, up in the third cycle after a zero and down in the fifth after a one
 .meas tran up_q trig v(clkc) val={vdd/2} rise=1 td=54n targ v(q) val={vdd/2} rise=1 td=54n
 .meas tran up_qb trig v(clkc) val={vdd/2} rise=1 td=54n targ v(qb) val={vdd/2} fall=1 td=54n
 .meas tran down_q trig v(clkc) val={vdd/2} rise=1 td=104n targ v(q) val={vdd/2} fall=1 td=104n

@@ -23,8 +23,7 @@ Rinn srcn inn {rsrc}
 Cinp inp 0 {cnode}
 Cinn inn 0 {cnode}
 
-Xdut inp inn clk q qb done vdd 0 comparator
-Cdone done 0 3f
+Xdut inp inn clk q qb vdd 0 comparator
 
 * flip-flop data input as load on q
 Xloadq1 nq1 q vdd 0 sg13g2_inv_1

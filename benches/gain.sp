@@ -39,7 +39,7 @@ xdut vinp vinn dacp dacn outp outn outp outn rst rstb vrefp vrefn ibias vdd 0 in
 
 * comparator load, clock held low
 vclk clk 0 0
-xcmp outp outn clk q qb done vdd 0 comparator
+xcmp outp outn clk q qb vdd 0 comparator
 
 .control
 set wr_singlescale

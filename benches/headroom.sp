@@ -37,7 +37,7 @@ xdac bit force vrefp vrefn dacp dacn vdd 0 feedback_dac
 
 * comparator load, clock held low
 vclk clk 0 0
-xcmp outp outn clk q qb done vdd 0 comparator
+xcmp outp outn clk q qb vdd 0 comparator
 
 * show lists every osdi instance's vds and saturation voltage, in one file a level headed by the level reached
 * measure/headroom.py picks the folded cascode out by its nets, because device names differ between the

@@ -47,7 +47,7 @@ vmetn proben outn dc 0
 
 * comparator load, its clock held low and then high
 vclk clk 0 0
-xcmp outp outn clk q qb done vdd 0 comparator
+xcmp outp outn clk q qb vdd 0 comparator
 
 .csparam supply={vdd}
 

@@ -28,8 +28,7 @@ Rinn srcn inn {rsrc}
 Cinp inp 0 {cnode}
 Cinn inn 0 {cnode}
 
-Xdut inp inn clkc q qb done vdd 0 comparator
-Cdone done 0 3f
+Xdut inp inn clkc q qb vdd 0 comparator
 
 * flip-flop on CLKD with the dac drivers as load
 Xdff q clkd bit bitb vdd 0 tspc_dff

@@ -24,6 +24,9 @@ esensn_ac sensorn sensn test 0 -0.5
 rsp sensorp vinp 1k
 rsn sensorn vinn 1k
 .nodeset v(outp)=0.54 v(outn)=0.54 v(servo)=-0.5 v(err)=-0.5
+* the summing nodes start at the sensor's common mode, without which the operating point failed at ss with low
+* passives, 1.08 V, -40 C
+.nodeset v(xdut.sump)=0.6 v(xdut.sumn)=0.6
 
 * reset open, dac held at a zero
 vrst rst 0 0
@@ -36,7 +39,7 @@ xdut vinp vinn dacp dacn outp outn outp outn rst rstb vrefp vrefn ibias vdd 0 in
 
 * comparator load, clock held low
 vclk clk 0 0
-xcmp outp outn clk q qb done vdd 0 comparator
+xcmp outp outn clk q qb vdd 0 comparator
 
 .control
 set wr_singlescale

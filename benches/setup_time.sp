@@ -9,7 +9,7 @@ flip-flop setup time, one copy taking a rising and one a falling data edge a set
 
 Vdd vdd 0 {vdd}
 
-* clock with the edge of the a21o that drives CLKD; the 50 % crossings are at first_clock and second_clock
+* clock with 60 ps edges, as a kit buffer drives CLKD; the 50 % crossings are at first_clock and second_clock
 Vclk clk 0 pwl(0 0 {first_clock - edge / 2} 0 {first_clock + edge / 2} {vdd} {first_clock + 10n} {vdd} {first_clock + 10n + edge} 0
 + {second_clock - edge / 2} 0 {second_clock + edge / 2} {vdd})
 

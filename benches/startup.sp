@@ -28,7 +28,7 @@ rbita bita 0 10k
 xdaca bita forcea vrefpa vrefna dacpa dacna vdda 0 feedback_dac
 xinta vinpa vinna dacpa dacna outpa outna outpa outna rsta rstba vrefpa vrefna ibiasa vdda 0 integrator
 vclka clka 0 0
-xcmpa outpa outna clka qa qba donea vdda 0 comparator
+xcmpa outpa outna clka qa qba vdda 0 comparator
 sholdpa outpa 0 hold 0 holder
 sholdna outna 0 hold 0 holder
 
@@ -49,7 +49,7 @@ rbitb bitb 0 10k
 xdacb bitb forceb vrefpb vrefnb dacpb dacnb vddb 0 feedback_dac
 xintb vinpb vinnb dacpb dacnb outpb outnb outpb outnb rstb rstbb vrefpb vrefnb ibiasb vddb 0 integrator
 vclkb clkb 0 0
-xcmpb outpb outnb clkb qb qbb doneb vddb 0 comparator
+xcmpb outpb outnb clkb qb qbb vddb 0 comparator
 sholdpb outpb vddb hold 0 holder
 sholdnb outnb vddb hold 0 holder
 

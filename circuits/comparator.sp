@@ -1,4 +1,4 @@
-.subckt comparator INP INN CLK Q QB DONE VDD VSS
+.subckt comparator INP INN CLK Q QB VDD VSS
 
 * clock inverter
 XMcki clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the second tail only
@@ -35,11 +35,5 @@ XMbn1 QB resetb qbx VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ mirror of the Q side
 XMbn2 qbx Q VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ mirror of the Q side
 XMbp1 QB resetb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror of the Q side
 XMbp2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror of the Q side
-
-* completion, high once one latch output has passed its inverter
-XMdn1 DONE setb dx VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ one gate on each side, no offset
-XMdn2 dx resetb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ one gate on each side, no offset
-XMdp1 DONE setb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ rising edge is the one timed
-XMdp2 DONE resetb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ rising edge is the one timed
 
 .ends comparator

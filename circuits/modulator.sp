@@ -10,15 +10,14 @@ xforce_buffer force_drive FORCE VDD VSS sg13g2_buf_2
 
 * loop
 xintegrator VINP VINN dacp dacn OUTP OUTN OUTP OUTN rst_gate rstb_gate VREFP VREFN IBIAS VDD VSS integrator
-xcomparator OUTP OUTN clkc decision decisionb done VDD VSS comparator
-xclkd clkc done CLKD VDD VSS clkd_generator
+xcomparator OUTP OUTN clkc decision decisionb VDD VSS comparator
+xclkd clkc CLKD VDD VSS clkd_generator
 xflipflop decision CLKD BIT bitb VDD VSS tspc_dff
 xdac BIT force_drive VREFP VREFN dacp dacn VDD VSS feedback_dac
 
 * wire loads
 xw_clkc clkc VSS cparasitic c=15f
 xw_clkd CLKD VSS cparasitic c=10f
-xw_done done VSS cparasitic c=3f
 xw_rst rst_gate VSS cparasitic c=10f
 xw_rstb rstb_gate VSS cparasitic c=10f
 xw_force force_drive VSS cparasitic c=5f

@@ -71,10 +71,6 @@ devices = {
     "XMqp2": ("pmos", 1, 0.13, 1, ["VDD", "Q"], "QB"),
     "XMcki": ("nmos", 1, 0.13, 1, ["VSS", "clkb"], "CLK"),
     "XMckp": ("pmos", 2, 0.13, 1, ["VDD", "clkb"], "CLK"),
-    "XMdn1": ("nmos", 1, 0.13, 1, ["DONE", "dx"], "setb"),
-    "XMdp1": ("pmos", 1, 0.13, 1, ["VDD", "DONE"], "setb"),
-    "XMdn2": ("nmos", 1, 0.13, 1, ["dx", "VSS"], "resetb"),
-    "XMdp2": ("pmos", 1, 0.13, 1, ["DONE", "VDD"], "resetb"),
 }
 mirrored = {"XMinp": "XMinn", "XMpp": "XMpn", "XMsp": "XMsn", "XMlnp": "XMlnn", "XMlpp": "XMlpn",
             "XMsin": "XMrin", "XMsip": "XMrip", "XMqn1": "XMbn1", "XMqp1": "XMbp1",
@@ -94,14 +90,13 @@ origin["XMinp"] = origin["XMt1"] - GAP - width("XMinp")
 ring_inner = origin["XMinp"] - GAP
 ring_outer = ring_inner - 0.78
 origin["XMpp"] = origin["XMt2"] - GAP - width("XMpp")
-origin["XMdn1"] = ring_outer - GAP - width("XMdn1")
-origin["XMsp"] = origin["XMdn1"] - GAP - width("XMsp")
+origin["XMsp"] = ring_outer - GAP - width("XMsp")
 origin["XMlnp"] = origin["XMsp"] - GAP - width("XMlnp")
 origin["XMsin"] = origin["XMlnp"] - GAP - width("XMsin")
 origin["XMqn1"] = origin["XMsin"] - GAP - width("XMqn1")
 origin["XMqn2"] = origin["XMqn1"] - GAP - width("XMqn2")
 origin["XMcki"] = origin["XMqn2"] - GAP - width("XMcki")
-for nmos, pmos in [("XMsp", "XMdp1"), ("XMlnp", "XMlpp"), ("XMsin", "XMsip"), ("XMqn1", "XMqp1"), ("XMqn2", "XMqp2"), ("XMcki", "XMckp")]:
+for nmos, pmos in [("XMlnp", "XMlpp"), ("XMsin", "XMsip"), ("XMqn1", "XMqp1"), ("XMqn2", "XMqp2"), ("XMcki", "XMckp")]:
     # same gate centre as the nmos below
     origin[pmos] = origin[nmos] + (devices[nmos][2] - devices[pmos][2]) / 2
 
@@ -110,31 +105,24 @@ for left, right in mirrored.items():
     devices[right] = (kind, w, l, fingers, [other_side.get(net, net) for net in reversed(strips)], other_side.get(gate, gate))
     origin[right] = -origin[left] - width(left)
 
-# the completion nand is no mirrored pair, but setb and resetb reach its gates at mirrored places
-origin["XMdn2"] = -origin["XMdn1"] - width("XMdn1")
-origin["XMdp2"] = -origin["XMdp1"] - width("XMdp1")
-
 # rows and channels
 nmos_top = 0.0
 pmos_bottom = 6.8
 # a pmos gate stub meets its track above any nmos gate stub of another net at the same x.
-# in the middle channel outp and outn lie between Q and QB, and the one track that parts them holds
-# only mirror pairs, so the latch nodes load equally. The track above QB stays empty, which keeps
-# setb and resetb off QB.
+# outp and outn each lie between short mirror-symmetric tracks, so the latch nodes load equally.
 levels = {"ring": -5.0, "bottom": -2.6, "middle": 1.3, "top": 9.4}
 step = {"ring": -PITCH, "bottom": -PITCH, "middle": PITCH, "top": PITCH}
 tracks = {
     "ring": {"fp": 0, "tail1": 0, "fn": 0},
-    "bottom": {"outp": 0, "outn": 0, "setb": 1, "resetb": 1, "Q": 2, "QB": 2, "clkb": 3, "qx": 3, "qbx": 3,
-               "DONE": 0, "dx": 1},
-    "middle": {"Q": 0, "outp": 1, "INP": 2, "INN": 2, "fp": 2, "fn": 2, "outn": 3, "QB": 4,
-               "setb": 6, "resetb": 6, "CLK": 7, "clkb": 8},
+    "bottom": {"outp": 0, "outn": 0, "setb": 1, "resetb": 1, "Q": 2, "QB": 2, "clkb": 3, "qx": 3, "qbx": 3},
+    "middle": {"INP": 0, "INN": 0, "outp": 1, "fp": 2, "fn": 2, "outn": 3, "setb": 4, "resetb": 4,
+               "Q": 5, "CLK": 6, "QB": 7, "clkb": 8},
     "top": {"tail2": 0, "fp": 1, "fn": 1, "outp": 2, "outn": 2, "clkb": 3, "setb": 3, "resetb": 3,
-            "Q": 4, "QB": 4, "DONE": 4},
+            "Q": 4, "QB": 4},
 }
 vss_rail = -6.2
 vdd_rail = 12.5
-jumpers = {"fp": -3.0, "outp": -7.01, "setb": -10.21, "Q": -11.41, "clkb": -14.31, "DONE": 0.0}
+jumpers = {"fp": -3.0, "outp": -5.6, "setb": -8.8, "Q": -10.0, "clkb": -12.9}
 jumpers.update({other_side[net]: -x for net, x in jumpers.items() if net in other_side})
 rails = {"VSS": vss_rail, "VDD": vdd_rail}
 reached = {}
@@ -205,10 +193,6 @@ for net, x in jumpers.items():
             reached.setdefault((channel, net), []).append(x)
     box(METAL4, x - WIRE / 2, min(levels_used), x + WIRE / 2, max(levels_used))
 
-# these run on past the axis to their mirror image, so that they load both halves alike
-for channel, net in [("bottom", "DONE"), ("middle", "CLK"), ("middle", "clkb")]:
-    reached[(channel, net)] += [-x for x in reached[(channel, net)]]
-
 # tracks are wider than the via pads, so that pads close together leave no notch
 for (channel, net), xs in reached.items():
     if net in rails:
@@ -249,7 +233,6 @@ ports = {
     "CLK": (0.0, track_y("middle", "CLK")),
     "Q": (jumpers["Q"], track_y("middle", "Q")),
     "QB": (jumpers["QB"], track_y("middle", "QB")),
-    "DONE": (0.0, track_y("top", "DONE")),
     "VDD": (0.0, vdd_rail),
     "VSS": (0.0, vss_rail),
 }

@@ -17,21 +17,19 @@ OVERDRIVE_V = 1e-3
 
 
 def read_decision(log):
-    """Times from CLKC of the settled outputs, CLKD and the dac for a one and for a zero, of the backup edge, and of
-    CLKD's fall from CLKC's."""
+    """Times from CLKC of the settled outputs, CLKD and the dac for a one and for a zero, and of CLKD's fall from
+    CLKC's."""
     found = {}
     for side in ("up", "down"):
         settled = max(printed_once(log, f"q_{side}_s"), printed_once(log, f"qb_{side}_s"))
         clkd = printed_once(log, f"clkd_{side}_s")
-        done = printed_once(log, f"done_{side}_s")
         dac = printed_once(log, f"dac_{side}_s")
-        if not 0 < done < clkd < dac:
-            raise ParameterError(f"the {side} decision's edges are out of order: DONE {done:.4g} s, CLKD {clkd:.4g} s, "
-                                 f"dac {dac:.4g} s")
+        if not (0 < settled and 0 < clkd < dac):
+            raise ParameterError(f"the {side} decision's edges are out of order: settled {settled:.4g} s, "
+                                 f"CLKD {clkd:.4g} s, dac {dac:.4g} s")
         found[f"settled_{side}_ns"] = 1e9 * settled
         found[f"clkd_{side}_ns"] = 1e9 * clkd
         found[f"dac_{side}_ns"] = 1e9 * dac
-    found["backup_ns"] = 1e9 * printed_once(log, "backup_s")
     found["clkd_fall_ns"] = 1e9 * printed_once(log, "clkd_fall_s")
     return found
 

@@ -25,6 +25,7 @@ NAMES = (
     "reset_ron_ohm",
     "comparator_offset_mv",
     "comparator_delay_ns",
+    "comparator_delay_1mv_ns",
     "clkd_delay_ns",
     "dac_rise_ns",
     "dac_fall_ns",
@@ -33,7 +34,7 @@ NAMES = (
     "dac_skew_ps",
 )
 CELLS = ("integrator", "comparator", "tspc_dff", "feedback_dac", "clkd_generator", "sg13g2_buf_4", "sg13g2_buf_2",
-         "sg13g2_buf_1", "sg13g2_inv_2", "sg13g2_a21o_2")
+         "sg13g2_inv_2", "sg13g2_dlygate4sd3_1")
 
 WORKERS = 4
 
@@ -44,6 +45,7 @@ INTEGRATOR_PHASE_TOLERANCE_DEG = 45.0
 RATIO_PHASE_TOLERANCE_DEG = 2.0
 TRIP_SPAN_V = 0.04
 TRIP_STEPS = 11
+SLOW_OVERDRIVE_V = 1e-3
 CLEAN_LEVEL = 0.2
 MIN_EDGES = 3
 
@@ -284,7 +286,7 @@ def switch_job(setting):
 # comparator decision time
 
 def read_decision(log):
-    """The slowest of the four output edges at 10 mV overdrive, checked against the deck's own figure."""
+    """The slowest of the four output edges, checked against the deck's own figure."""
     edges = [printed_once(log, name) for name in ("up_q", "up_qb", "down_q", "down_qb")]
     if min(edges) <= 0:
         raise ParameterError(f"an output edge came {min(edges):.4g} s after the clock")
@@ -344,8 +346,13 @@ def comparator_trips(setting, prefix):
 
 
 def offset_job(setting):
-    trips = comparator_trips(setting, "model_offset")
-    return {"comparator_offset_mv": 1e3 * sum(trips) / len(trips)}
+    """The offset, the mean of the two trip points, and the decision time at 1 mV beyond each of them."""
+    after_one, after_zero = comparator_trips(setting, "model_offset")
+    # the decision deck decides up after a zero and down after a one
+    settings = {"up_input": f"{after_zero + SLOW_OVERDRIVE_V:.9e}", "down_input": f"{after_one - SLOW_OVERDRIVE_V:.9e}"}
+    slow = read_decision(run_bench(setting, "comparator.sp", "model_decision_1mv", settings))
+    return {"comparator_offset_mv": 1e3 * (after_one + after_zero) / 2,
+            "comparator_delay_1mv_ns": slow["comparator_delay_ns"]}
 
 
 # clock and feedback edges
@@ -361,9 +368,8 @@ def crossings(time, signal, level, rising):
 def edge_delays(time, clock, delayed_clock, bit, dac, vdd, start):
     """Delays from the rising comparator clock to CLKD and to the dac crossing of each bit edge, after start.
 
-    CLKD follows the comparator's decision, whose time depends on the overdrive of each cycle, so the dac delays
-    are the mean CLKD delay plus the mean delay from CLKD of each edge. The latest dac crossing of any cycle, and the
-    difference between the two edges' delays from CLKD, are figures for the rows.
+    The dac delays are the mean CLKD delay plus the mean delay from CLKD of each edge. The latest dac crossing of
+    any cycle, and the difference between the two edges' delays from CLKD, are figures for the rows.
     dac is DACP - DACN, which a one pulls negative.
     """
     threshold = vdd / 2

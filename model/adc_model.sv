@@ -13,6 +13,7 @@ module adc_model (
     localparam real REFERENCE = 0.5;
     localparam real PI = 3.141592653589793;
     localparam real LEVEL = 0.3;
+    localparam real OVERDRIVE_10MV = 10e-3;
 
     // block parameters
     real gain_neg_db, gain_mid_db, gain_pos_db;
@@ -22,6 +23,7 @@ module adc_model (
     real ratio;
     real comparator_offset;
     real comparator_delay;
+    real comparator_delay_1mv;
     real clkd_delay;
     real dac_rise;
     real dac_fall;
@@ -35,6 +37,7 @@ module adc_model (
     logic applied_reset;
 
     logic latch;
+    integer cycle;
     logic flop;
     logic dac_bit;
     logic dac_force;
@@ -80,10 +83,13 @@ module adc_model (
         ratio             = read_parameter(path, "dac_ratio");
         comparator_offset = read_parameter(path, "comparator_offset_mv") * 1e-3;
         comparator_delay  = read_parameter(path, "comparator_delay_ns");
+        comparator_delay_1mv = read_parameter(path, "comparator_delay_1mv_ns");
         clkd_delay        = read_parameter(path, "clkd_delay_ns");
         dac_rise          = read_parameter(path, "dac_rise_ns");
         dac_fall          = read_parameter(path, "dac_fall_ns");
-        if (!(omega > 0.0 && rc > 0.0 && ratio > 0.0 && clkd_delay > 0.0 && dac_rise > clkd_delay && dac_fall > clkd_delay))
+        if (!(omega > 0.0 && rc > 0.0 && ratio > 0.0 && comparator_delay > 0.0
+              && comparator_delay_1mv >= comparator_delay && clkd_delay > 0.0
+              && dac_rise > clkd_delay && dac_fall > clkd_delay))
             $fatal(1, "model: parameters out of range in %s", path);
 
         y = 0.0;
@@ -94,6 +100,7 @@ module adc_model (
         applied_reset = 1'b1;
         sampled = 0.0;
         latch = 1'b0;
+        cycle = 0;
         flop = 1'b0;
         bit_out = 1'b0;
         dac_bit = 1'b0;
@@ -177,18 +184,54 @@ module adc_model (
         applied_reset = switch_reset;
     end
 
-    // comparator on the rising clock, its sr latch holds the decision
+    // comparator decision time against overdrive: the block's time at 10 mV, and below that the latch's
+    // regeneration adds the same time for each decade less, as the block takes at 1 mV; none at zero overdrive
+    function automatic real decision_time(input real overdrive);
+        real size;
+        begin
+            size = overdrive < 0.0 ? -overdrive : overdrive;
+            if (size >= OVERDRIVE_10MV)
+                return comparator_delay;
+            if (size == 0.0)
+                return -1.0;
+            return comparator_delay + (comparator_delay_1mv - comparator_delay) * $ln(OVERDRIVE_10MV / size) / $ln(10.0);
+        end
+    endfunction
+
+    // comparator on the rising clock, its sr latch holds the decision; the comparator resets when the clock
+    // falls, and a decision not reached by then is lost, so the latch keeps the last one
+    task automatic decide(input real overdrive);
+        real delay;
+        logic one;
+        integer started;
+        begin
+            one = overdrive > 0.0;
+            delay = decision_time(overdrive);
+            started = cycle;
+            if (delay > 0.0)
+                fork
+                    begin
+                        #(delay);
+                        if (clk && cycle == started)
+                            latch = one;
+                    end
+                join_none
+        end
+    endtask
+
     always @(posedge clk) begin
         advance();
         sampled = y;
-        latch <= #(comparator_delay) y > comparator_offset;
+        cycle = cycle + 1;
+        decide(y - comparator_offset);
     end
 
     // CLKD falls with the clock in the circuit; only the controller's count uses that edge, half a period after BIT
     always @(clk)
         clkd <= #(clkd_delay) clk;
 
-    // flip-flop and dac, delays counted from the comparator clock
+    // flip-flop and dac, delays counted from the comparator clock; a decision later than CLKD leaves the flip-flop
+    // the latch's last one
     always @(posedge clkd) begin
         flop = latch;
         bit_out <= flop;

@@ -11,18 +11,19 @@ VDD = 1.2
 
 def test_decision_from_a_real_log():
     found = clkd_timing.read_decision((CASES / "clkd_timing.log").read_text())
-    assert found["settled_up_ns"] == pytest.approx(1.0777, abs=1e-3)
-    assert found["clkd_up_ns"] == pytest.approx(1.8186, abs=1e-3)
-    assert found["settled_down_ns"] == pytest.approx(1.0899, abs=1e-3)
-    assert found["clkd_down_ns"] == pytest.approx(1.8254, abs=1e-3)
-    assert found["backup_ns"] == pytest.approx(3.8494, abs=1e-3)
-    assert found["clkd_fall_ns"] == pytest.approx(2.8102, abs=1e-3)
+    assert found["settled_up_ns"] == pytest.approx(0.9802, abs=1e-3)
+    assert found["clkd_up_ns"] == pytest.approx(1.9292, abs=1e-3)
+    assert found["dac_up_ns"] == pytest.approx(2.3616, abs=1e-3)
+    assert found["settled_down_ns"] == pytest.approx(0.9898, abs=1e-3)
+    assert found["clkd_down_ns"] == pytest.approx(1.9287, abs=1e-3)
+    assert found["dac_down_ns"] == pytest.approx(2.3415, abs=1e-3)
+    assert found["clkd_fall_ns"] == pytest.approx(2.0476, abs=1e-3)
 
 
 def decision_log(q_up=0.7e-9, qb_up=0.75e-9, clkd_up=1.5e-9, q_down=0.8e-9, qb_down=0.7e-9, clkd_down=1.6e-9):
-    values = {"done_up_s": 0.6e-9, "q_up_s": q_up, "qb_up_s": qb_up, "clkd_up_s": clkd_up, "dac_up_s": 2e-9,
-              "done_down_s": 0.6e-9, "q_down_s": q_down, "qb_down_s": qb_down, "clkd_down_s": clkd_down,
-              "dac_down_s": 2.1e-9, "backup_s": 3.8e-9, "clkd_fall_s": 2.5e-9}
+    values = {"q_up_s": q_up, "qb_up_s": qb_up, "clkd_up_s": clkd_up, "dac_up_s": 2e-9,
+              "q_down_s": q_down, "qb_down_s": qb_down, "clkd_down_s": clkd_down, "dac_down_s": 2.1e-9,
+              "clkd_fall_s": 2.5e-9}
     return "".join(f"{name}          =  {value:e} targ=  1e-08 trig=  5e-09\n" for name, value in values.items())
 
 
@@ -32,9 +33,10 @@ def test_settled_is_the_later_output_in_either_order():
 
 
 @pytest.mark.parametrize("text", [
-    decision_log().replace("backup_s", "backup"),
+    decision_log().replace("clkd_fall_s", "clkd_fall"),
     decision_log().replace("clkd_down_s          =  1.600000e-09", "clkd_down_s          =  failed"),
-    decision_log(clkd_up=0.5e-9),
+    decision_log(clkd_up=2.5e-9),
+    decision_log(q_down=-0.1e-9, qb_down=-0.2e-9),
     decision_log() + decision_log(),
     "",
 ])

@@ -78,9 +78,61 @@ def test_low_gain_leaks_towards_mid_scale(tmp_path):
     assert codes == [248, 128, 34]
 
 
+def late_loop(vin, gain_db, decision_ns, decision_1mv_ns, clkd_ns, dac_ns, rc_ns=101.0, period_ns=25.0):
+    """Code of a leaky loop whose comparator decides later as the overdrive shrinks, and whose flip-flop keeps the
+    latch's last decision when CLKD comes first; the dac switches dac_ns after each comparator clock. Also the
+    closest that any decision came to CLKD, in ns."""
+    gain = 10 ** (gain_db / 20)
+    slowed = rc_ns * (1 + 1 / gain)
+    leak = 2 / (gain * slowed)
+
+    def run(state, one, time):
+        drive = (vin + (-0.5 if one else 0.5)) / slowed
+        decay = math.exp(-leak * time)
+        return state * decay + drive / leak * (1 - decay)
+
+    # the reset opens on CLKD, with the dac forced to a one until the first counted bit
+    state = run(0.0, True, period_ns - clkd_ns)
+    latch, before, count, closest = False, True, 0, period_ns
+    for _ in range(256):
+        size = abs(state)
+        delay = decision_ns
+        if size < 0.01:
+            delay += (decision_1mv_ns - decision_ns) * math.log10(0.01 / size)
+        closest = min(closest, abs(delay - clkd_ns))
+        if delay < clkd_ns:
+            latch = state > 0
+        one = latch
+        latch = state > 0
+        count += one
+        state = run(run(state, before, dac_ns), one, period_ns - dac_ns)
+        before = one
+    return min(count, 255), closest
+
+
+def test_late_decisions_keep_the_last_bit(tmp_path):
+    # decisions within 6.3 mV of the threshold come after CLKD, and with the leak these four codes move by one
+    changes = {"ota_gain_neg_db": 20, "ota_gain_mid_db": 20, "ota_gain_pos_db": 20, "comparator_delay_ns": 1.5,
+               "comparator_delay_1mv_ns": 4.0, "clkd_delay_ns": 2.0, "dac_rise_ns": 2.01, "dac_fall_ns": 2.01}
+    inputs = [0.136434, -0.365526, -0.070095, 0.323952]
+    codes, _ = model_run.run(edited(tmp_path, changes), inputs, tmp_path, "late")
+    expected = [late_loop(value, 20, 1.5, 4.0, 2.0, 2.01) for value in inputs]
+    assert min(closest for _, closest in expected) > 0.05
+    assert codes == [code for code, _ in expected]
+    assert codes == [162, 37, 109, 208]
+    # a comparator as quick at 1 mV as at 10 mV gives the codes of the plain leaky loop
+    prompt = edited(tmp_path, {**changes, "comparator_delay_1mv_ns": 1.5})
+    codes, _ = model_run.run(prompt, inputs, tmp_path, "prompt")
+    assert codes == [161, 38, 110, 207]
+
+
 def test_missing_parameter_or_file_fails(tmp_path):
     with pytest.raises(model_run.ModelError, match="dac_rise_ns"):
         model_run.run(edited(tmp_path, {"dac_rise_ns": None}), [0.0], tmp_path, "missing")
+    with pytest.raises(model_run.ModelError, match="comparator_delay_1mv_ns"):
+        model_run.run(edited(tmp_path, {"comparator_delay_1mv_ns": None}), [0.0], tmp_path, "missing")
+    with pytest.raises(model_run.ModelError, match="out of range"):
+        model_run.run(edited(tmp_path, {"comparator_delay_1mv_ns": 0.0005}), [0.0], tmp_path, "faster")
     with pytest.raises(model_run.ModelError, match="missing"):
         model_run.run(tmp_path / "none.txt", [0.0], tmp_path, "none")
     garbled = tmp_path / "garbled.txt"

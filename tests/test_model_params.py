@@ -225,8 +225,15 @@ def test_trip_point_out_of_range(after_one, after_zero):
         model_params.trip_points(comparator(after_one, after_zero))
 
 
-def test_offset_through_the_deck_settings(monkeypatch):
+def test_offset_and_slow_decision_through_the_deck_settings(monkeypatch):
+    # trip points 1.4 mV after a one and 0.6 mV after a zero; the decision deck decides up after a zero
+    decisions = []
+
     def run_bench(setting, bench, name, settings=None, outputs=()):
+        if bench == "comparator.sp":
+            decisions.append((float(settings["up_input"]), float(settings["down_input"])))
+            edges = {"up_q": 1.1e-9, "up_qb": 1.3e-9, "down_q": 1.2e-9, "down_qb": 1.0e-9}
+            return "".join(f"{edge} = {value}\n" for edge, value in edges.items()) + "decision_ns = 1.3\n"
         assert bench == "model_comparator_offset.sp"
         one = float(settings["after_one"]) > 1.4e-3
         zero = float(settings["after_zero"]) > 0.6e-3
@@ -236,6 +243,10 @@ def test_offset_through_the_deck_settings(monkeypatch):
     monkeypatch.setattr(model_params, "run_bench", run_bench)
     found = model_params.offset_job({"vdd": VDD})
     assert found["comparator_offset_mv"] == pytest.approx(1.0, abs=0.05)
+    assert found["comparator_delay_1mv_ns"] == pytest.approx(1.3)
+    assert len(decisions) == 1
+    assert decisions[0][0] == pytest.approx(1.6e-3, abs=0.05e-3)
+    assert decisions[0][1] == pytest.approx(0.4e-3, abs=0.05e-3)
 
 
 # clock and feedback edges
