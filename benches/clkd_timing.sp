@@ -42,7 +42,8 @@ Cdacn dacn 0 10f
 Cbit bit 0 5f
 Bdac dac 0 v=v(dacp)-v(dacn)
 
-.tran 5p 100n
+* a fifth period, so that a decision that comes after its CLKD moves the dac on the next CLKD and reads as a late edge
+.tran 5p 110n
 
 * a one in the second cycle and a zero in the fourth, timed from CLKC
 * settled: q and qb within a tenth of the supply of their new levels
