@@ -14,7 +14,7 @@ Block diagram
                        │   folded-cascode OTA, CMFB  │          ├──▶│ comparator ├──────▶│ TSPC ├──┬──▶│ feedback DAC ├──▶ DACP, DACN
     DACP ───/\/\───────┘  Rdac   (same on the N side)│          │   └─────▲──────┘       └──▲───┘  │   └──────▲───────┘
                                                      └── OUTN ──┘         │ CLKC             │ CLKD │          │ FORCE
-    CLK ──▶ kit buffer ──▶ CLKC ──▶ comparator DONE or backup ────▶ CLKD ─┴──────────────────┘      │          │
+    CLK ──▶ kit buffer ──▶ CLKC ──▶ RC, two kit delay cells ──────▶ CLKD ─┴──────────────────┘      │          │
     RST_N ──▶ adc_controller (clocked by CLKD): 260-cycle sequence, ones counter ◀── BIT ───────────┘          │
                     └──▶ RST, FORCE (kit drivers) ───────────────────────────────────────────────────────────┘
                     └──▶ CODE[7:0], VALID
@@ -60,7 +60,7 @@ The ideal code is min(255, floor(256 (VINP - VINN + 0.5 V) / 1 V)), with the inp
 Conversion sequence
 -------------------
 
-A conversion takes 260 periods of CLKD. CLKD rises once the comparator has decided, through a margin of about 0.55 ns after its completion output, or on a late backup from CLK if a decision never completes, and it falls after CLK falls.
+A conversion takes 260 periods of CLKD. CLKD is CLK delayed by a fixed stage, an RC into kit delay cells, on both edges. The timing figures below come from the ``timing`` and ``model`` benches of run G at tt, ss_cold and ff_hot; over the ten crossings of the design notes CLKD rises 1.40 ns to 2.76 ns after CLKC, its margin is at least 0.58 ns and the latest DAC edge in the loop comes at most 3.49 ns after CLKC.
 
 .. list-table::
    :header-rows: 1
@@ -90,20 +90,22 @@ Conversions follow one another while RST_N is high. While RST_N is low, RST and 
      - Value
    * - Conversion time at 40 MHz
      - 6.5 µs (153.8 kS/s)
-   * - CLKD after CLKC, mean in the loop near mid-scale
-     - 1.18 ns to 2.35 ns (ff_hot to ss_cold)
+   * - CLKD rising after CLKC rising
+     - 1.56 ns to 2.74 ns (ff_hot to ss_cold)
+   * - CLKD falling after CLKC falling
+     - 1.67 ns to 2.92 ns (ff_hot to ss_cold)
    * - CLKD after the settled comparator output at 1 mV of overdrive, less the flip-flop's setup time
-     - at least 0.46 ns (ff_hot), against 0.3 ns
+     - at least 0.72 ns (ff_hot), against 0.3 ns
    * - Latest DAC output edge after CLKC in the loop
-     - 1.53 ns to 3.02 ns (ff_hot to ss_cold), against 3.75 ns (0.15 of a period)
+     - 1.87 ns to 3.49 ns (ff_hot to ss_cold), against 3.75 ns (0.15 of a period)
    * - DAC output edge after CLKC at 1 mV of overdrive
-     - 1.67 ns to 3.63 ns (ff_hot to ss_cold)
+     - 1.86 ns to 3.47 ns (ff_hot to ss_cold)
    * - Difference of the rising and falling DAC delays from CLKD, in the loop
-     - 21 ps to 29 ps
-   * - Backup CLKD edge after CLKC
-     - 3.23 ns to 5.10 ns (ff_hot to ss_cold)
+     - 18 ps to 29 ps (tt to ff_hot)
    * - Comparator decision at 10 mV overdrive
-     - 0.67 ns to 1.16 ns (extracted comparator)
+     - 0.61 ns to 1.04 ns (ff_hot to ss_cold, extracted comparator)
+   * - Comparator decision at 1 mV beyond its trip points
+     - 0.72 ns to 1.45 ns (ff_hot to ss_cold, extracted comparator)
 
 Operating conditions
 --------------------
@@ -129,7 +131,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit e274cd8 (run B) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner. "Converter" is the converter configuration, where the integrator, the comparator and the DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged) and the flip-flop and the CLKD generator are schematics with estimated wire loads. "Block" is each drawn block alone, extracted by Magic finger by finger, and the integrator's corners there include ss with low passives and ff with high passives. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist, and ``make overrange`` gave exact codes after an input of ±0.75 V at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery).
+The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit 8bbebce (run G) unless a figure names another run, and each is the worst over tt, ss_cold and ff_hot, or over the crossing that its row names. "Model" is the real-number model with the block parameters of each corner. "Converter" is the converter configuration, where the integrator, the comparator and the DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged) and the flip-flop and the CLKD generator are schematics with estimated wire loads. "Block" is each drawn block alone, extracted by Magic finger by finger, and the integrator's corners there include ss with low passives and ff with high passives. The margin is taken at the worst figure of the view that decides the row. Outside CI, ``make montecarlo`` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist, and ``make overrange`` gave exact codes after an input of ±0.75 V at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery).
 
 .. list-table::
    :header-rows: 1
@@ -145,24 +147,24 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Loop unity-gain frequency (MHz)
      - at least 200
      -
-     - 238.4
-     - 233.9
+     - 238.5
+     - 234.1
      - ff with high passives
      - 17 %
      - met
    * - Loop phase margin (deg)
      - at least 55
      -
-     - 58.84
-     - 58.76
+     - 58.82
+     - 58.75
      - ff with high passives
      - 7 %
      - met
    * - CMFB loop phase margin (deg)
      - at least 45
      -
-     - 73.86
-     - 70.77
+     - 73.89
+     - 70.79
      - ss with low passives
      - 57 %
      - met
@@ -170,23 +172,23 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 200
      -
      -
-     - 207.4
+     - 207.5
      - ss, 1.08 V, 125 C
-     - 3.7 %
+     - 3.8 %
      - met
    * - Loop unity gain, ss with low passives, 1.08 V, 125 C (MHz, project row)
      - at least 200
      -
      -
-     - 204.8
+     - 204.9
      - ss, low passives
-     - 2.4 %
+     - 2.5 %
      - met
    * - Loop unity gain, ff with high passives, 1.08 V, 125 C (MHz, project row)
      - at least 200
      -
      -
-     - 218.9
+     - 219.0
      - ff, high passives
      - 9.5 %
      - met
@@ -194,7 +196,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 55
      -
      -
-     - 58.83
+     - 58.82
      - ff, 1.32 V, -40 C
      - 7 %
      - met
@@ -202,7 +204,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 55
      -
      -
-     - 59.73
+     - 59.72
      - ff, high passives
      - 9 %
      - met
@@ -210,7 +212,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 55
      -
      -
-     - 59.51
+     - 59.50
      - ss, low passives
      - 8 %
      - met
@@ -218,7 +220,7 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at least 45
      -
      -
-     - 71.61
+     - 71.63
      - ff, 1.08 V, 125 C
      - 59 %
      - met
@@ -273,10 +275,10 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Comparator decision at 10 mV overdrive (ns)
      - at most 2
      -
-     - 1.15
-     - 1.16
+     - 1.04
+     - 1.05
      - ss_cold
-     - 42 %
+     - 48 %
      - met
    * - Reset switch on-resistance (Ohm, project row)
      - at most 2000
@@ -289,26 +291,26 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - CLKD after the comparator output settles at 1 mV of overdrive, less the flip-flop's setup time (ns, project row)
      - at least 0.3
      -
-     - 0.457
+     - 0.716
      -
      - ff_hot
-     - 52 %
+     - 139 %
      - met
    * - Latest feedback edge after CLKC in the loop (ns, project row)
      - at most 3.75
      -
-     - 3.02
+     - 3.49
      -
      - ss_cold
-     - 19 %
+     - 6.9 %
      - met
    * - Rising and falling feedback delay difference from CLKD in the loop (ps, project row)
      - at most 50
      -
-     - 29.3
+     - 29.0
      -
      - ff_hot
-     - 41 %
+     - 42 %
      - met
    * - Code error at codes 32, 128 and 224 (LSB)
      - at most 1
@@ -321,10 +323,10 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
    * - Power, supply and references, 40 MHz (mW)
      - at most 1.5
      -
-     - 0.699
+     - 0.686
      -
      - tt, code 128
-     - 53 %
+     - 54 %
      - met
    * - Code error, preset then repeat, 2 mismatch samples (LSB)
      - at most 2
@@ -376,11 +378,11 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - met
    * - DNL over all 256 codes (LSB)
      - at most 0.5
-     - 0.15
+     - 0.175
      -
      -
      - ss_cold
-     - 70 %
+     - 65 %
      - met
    * - Model against transistors, centre of code 128 (LSB)
      - at most 1
@@ -398,22 +400,38 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - ss_cold and ff_hot
      -
      - met
+   * - Input span that converts to one code about the upper edge of code 128 (LSB, project row)
+     - at most 1.5
+     -
+     - 0
+     -
+     - tt
+     -
+     - met
+   * - Model against transistors, centres of codes 130 and 172 at ss, 1.08 V, 125 C (LSB, project row)
+     - at most 1
+     - 0
+     - 0
+     -
+     - ss, 1.08 V, 125 C
+     -
+     - met
    * - Model against transistors, code plus integrator state at the end of the count, centre of code 128 (LSB, project row)
      - at most 0.25
-     - 0.114
+     - 0.215
      -
      -
-     - ff_hot
-     - 55 %
+     - ss_cold
+     - 14 %
      - met
    * - The same at the centres of codes 16 and 240 (LSB, project row)
      - at most 0.25
-     - 0.146
+     - 0.433
      -
      -
-     - ss_cold, code 240
-     - 41 %
-     - met
+     - ss_cold, code 16
+     - -73 %
+     - missed, pending
    * - Controller bench failures, unknown outputs after reset
      - 0 and 0
      - 0 and 0 (Icarus)
@@ -442,15 +460,15 @@ The figures come from the sign-off run in ``.ci/run`` on a clean clone of commit
      - at most 1.5
      -
      -
-     - 0.820
+     - 0.807
      - tt and the flow's fast corner
-     - 45 %
+     - 46 %
      - met
 
 Monotonicity
 ------------
 
-The transfer is not strictly monotonic. Near some code edges a band of inputs just above the edge gives the lower code again, because the loop delay of about 0.1 of a period mixes two consecutive bits into each period's DAC charge. The ``model`` bench sweeps the model in steps of 0.025 LSB over the whole range and counts the places where a higher input gives a lower code, and the widest band of inputs whose code lies below one already reached (run B):
+The transfer is not strictly monotonic. Near some code edges a band of inputs just above the edge gives the lower code again, because the loop delay of about 0.1 of a period mixes two consecutive bits into each period's DAC charge. The ``model`` bench sweeps the model in steps of 0.025 LSB over the whole range and counts the places where a higher input gives a lower code, and the widest band of inputs whose code lies below one already reached (run G):
 
 .. list-table::
    :header-rows: 1
@@ -459,21 +477,21 @@ The transfer is not strictly monotonic. Near some code edges a band of inputs ju
      - Places
      - Widest band (LSB)
    * - tt
-     - 24
-     - 0.075
+     - 29
+     - 0.100
    * - ss_cold
-     - 43
-     - 0.125
+     - 51
+     - 0.150
    * - ff_hot
-     - 18
-     - 0.050
+     - 26
+     - 0.075
 
-Over the ten crossings of ``make crossings`` the widest band is 0.125 LSB (design notes, Crossings). In the design review, three transistor conversions around one code edge at tt on the earlier fixed delay stage gave the codes that the model predicted there, so the bands are a property of the loop and not of the model alone. With the fixed delay stage the widest bands were 0.150 LSB, 0.225 LSB and 0.125 LSB at tt, ss_cold and ff_hot. No code is missing at any corner.
+Over the ten crossings of ``make crossings`` the widest band is 0.150 LSB, at ss, 1.08 V, 125 C (design notes, Crossings). The DAC switches on a fixed delay of CLK, so the charge that it delivers in a period does not depend on when the comparator decides, and transistor conversions give the model's codes at inputs where the integrator returns close to the threshold many times in a conversion: at tt +0.635 mV and +6.689 mV convert to 128 and 129 (``code_width``), and at each of the ten crossings the centres of codes 130 and 172 give the model's codes (design notes, Crossings). No code is missing in the model's sweep at any corner or crossing.
 
 Noise
 -----
 
-The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt`` within ``make datasheet`` on the sources of commit 1bd7001, run C, with the drawn integrator through its merged extraction and the sparse solver). The sensor's own 1 kΩ is left noiseless.
+The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient run. It comes from ``.noise`` on the integrator at tt with its resistors, the held DAC and the comparator as load, referred to the sensor input (``signoff sim benches/datasheet.toml noise --corner tt`` within ``make datasheet`` on the sources of commit 8bbebce, run F, with the drawn integrator through its merged extraction and the sparse solver). The sensor's own 1 kΩ is left noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -481,18 +499,18 @@ The input-referred noise is an estimate, because ngspice has no periodic noise a
    * - Quantity
      - Value at tt
    * - Input noise density at 100 kHz
-     - 86 nV/√Hz
+     - 86.9 nV/√Hz
    * - Noise through the 6.4 µs averaging window of a conversion (10 Hz to 1 GHz, sinc squared weighting)
-     - 34 µV rms, 0.009 LSB
+     - 34.8 µV rms, 0.009 LSB
    * - Share of the noise power at 100 kHz from the integrator's poly resistors
-     - 89 %
+     - 88 %
 
-The resistors dominate, as expected of 100 kΩ input paths, and the noise is far below one LSB (3.9 mV). The noise estimate was made on the fixed-bias design and has not been run again with the constant-gm bias.
+The resistors dominate, as expected of 100 kΩ input paths, and the noise is far below one LSB (3.9 mV).
 
 Curves
 ------
 
-Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run C, on the sources of commit 1bd7001), and the run folder is printed under the curve. The transfer, loop-gain and decision-time curves are those of the fixed-bias design with the fixed CLKD delay stage and have not been drawn again since. The layout picture is of the present design.
+Each curve is drawn by ``doc/plot_curves.py`` from the run that ``make datasheet`` makes (run F, on the sources of commit 8bbebce), and the run folder is printed under the curve. The layout pictures are of the present design.
 
 .. image:: transfer.png
    :alt: Transfer curve, INL and DNL of the model at tt, ss_cold and ff_hot
@@ -523,9 +541,11 @@ Model
 
    y'' / w + (1 + 1/A + g / (w RC)) y' + g / (A RC) y = (vin + vdac / ratio - g vos) / RC,   g = 1 + 1 / ratio
 
-with the OTA gain A interpolated in dB between the gains measured at -0.3, 0 and +0.3 V of output, w the loop's unity gain, RC = (Rs + Rin) Cint, ratio = (Rdac + Ron) / (Rs + Rin), vos the OTA offset and vdac = -0.5 V for a one. Between two events the inputs are constant and the state is stepped exactly with the two roots of the equation. The comparator decides y against its offset on each rising CLK edge, after its decision time, and the flip-flop takes the held decision on CLKD. In the circuit CLKD follows each decision, so it comes later at a small overdrive. The model takes the mean CLKD delay over the cycles of a run near mid-scale, and the DAC switches after that delay plus the measured mean delay from CLKD of a rising or a falling bit. RST holds y at zero, and FORCE holds the DAC in the one state through the same drivers.
+with the OTA gain A interpolated in dB between the gains measured at -0.3, 0 and +0.3 V of output, w the loop's unity gain, RC = (Rs + Rin) Cint, ratio = (Rdac + Ron) / (Rs + Rin), vos the OTA offset and vdac = -0.5 V for a one. Between two events the inputs are constant and the state is stepped exactly with the two roots of the equation. The comparator decides y against its offset on each rising CLK edge, after its decision time, and the flip-flop takes the held decision on CLKD. The decision time is the comparator's at 10 mV of overdrive, and below 10 mV it grows, for each decade of overdrive less, by the time that the comparator takes at 1 mV beyond its trip points over its time at 10 mV. A decision not reached when CLK falls is lost, and one that comes after CLKD leaves the flip-flop the latch's last decision. CLKD is a fixed delay of CLK. The model takes its mean over the cycles of a run near mid-scale, and the DAC switches after that delay plus the measured mean delay from CLKD of a rising or a falling bit. RST holds y at zero, and FORCE holds the DAC in the one state through the same drivers.
 
-The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks, with the integrator drawn (``measure/model_params.py``), and sweeps the model over the whole range in steps of 0.025 LSB. Run B gave:
+At ss_cold the model's count plus integrator state at the centres of codes 16 and 240 differs from the transistors' by 0.43 LSB and 0.35 LSB, against the 0.25 LSB of the project row, while the codes agree; that row is not met and stands in ``signoff/pending`` (design notes, Count plus state at ss_cold).
+
+The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each corner on the transistor blocks, with the integrator drawn (``measure/model_params.py``), and sweeps the model over the whole range in steps of 0.025 LSB. Run G gave:
 
 .. list-table::
    :header-rows: 1
@@ -543,45 +563,49 @@ The ``model`` bench of ``signoff/adc.toml`` measures every parameter at each cor
      - 0.002
      - 0.002
    * - Loop unity gain (MHz)
-     - 264.8
-     - 264.5
-     - 238.4
+     - 265.0
+     - 264.6
+     - 238.5
    * - (Rs + Rin) Cint (ns)
      - 101.9
      - 122.1
      - 84.3
    * - (Rdac + Ron) / (Rs + Rin)
-     - 0.9983
+     - 0.9984
      - 0.9980
      - 0.9978
    * - Comparator offset (mV)
-     - 0.21
-     - 0.12
-     - 0.29
+     - 0.33
+     - 0.18
+     - 0.53
    * - Comparator decision at 10 mV (ns)
-     - 0.82
-     - 1.15
-     - 0.67
+     - 0.75
+     - 1.04
+     - 0.61
+   * - Comparator decision at 1 mV beyond its trip points (ns)
+     - 0.92
+     - 1.45
+     - 0.72
    * - CLKD after CLKC, mean in the loop (ns)
-     - 1.55
-     - 2.35
-     - 1.18
+     - 1.93
+     - 2.75
+     - 1.56
    * - DAC after CLKC, rising and falling bit (ns)
-     - 1.99, 1.97
-     - 3.09, 3.07
-     - 1.48, 1.45
+     - 2.37, 2.35
+     - 3.49, 3.47
+     - 1.87, 1.84
    * - Latest DAC edge in the loop (ns)
-     - 2.15
-     - 3.02
-     - 1.53
+     - 2.37
+     - 3.49
+     - 1.87
    * - INL, DNL (LSB)
-     - 0.34, 0.10
-     - 0.39, 0.15
-     - 0.44, 0.08
+     - 0.34, 0.125
+     - 0.39, 0.175
+     - 0.44, 0.100
    * - Non-monotonic places, widest band (LSB)
-     - 24, 0.075
-     - 43, 0.125
-     - 18, 0.050
+     - 29, 0.100
+     - 51, 0.150
+     - 26, 0.075
 
 A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``, and
 
@@ -589,4 +613,4 @@ A user can run the model alone. ``make model`` builds ``build/model/sweep.vvp``,
 
    vvp -n build/model/sweep.vvp +params=PARAMETERS +inputs=INPUTS +codes=CODES
 
-converts each differential input of INPUTS (one value in volts a line) and writes the input, its code and the integrator's differential state at the last clock edge before VALID to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. One conversion at each of the 256 code centres took 0.7 to 1.2 CPU seconds in run B.
+converts each differential input of INPUTS (one value in volts a line) and writes the input, its code and the integrator's differential state at the last clock edge before VALID to CODES. PARAMETERS holds one ``name value`` a line, such as ``tests/cases/model_params_nominal.txt`` or the ``params.txt`` that the ``model`` bench writes in its run folder. The 256 conversions at the code centres took 1.4 to 2.0 CPU seconds in all in run G.

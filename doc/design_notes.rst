@@ -204,156 +204,145 @@ The integrator's loop and gain benches ran at the crossings that the locked corn
 
 The unity gain spreads by 1.60 times over these crossings and the locked corners, from 204.9 MHz to 327.2 MHz, against 1.8 times on the fixed bias. At ss, 1.08 V and high passives it falls from 264.5 MHz at -40 C to 207.5 MHz at 125 C, against 320.7 MHz to 204.9 MHz on the fixed bias. It still falls hot, because the tracking sources carry only three quarters of the tail's rise and the cascode branch, whose transconductance sets the folding pole, loses current hot by design. Every loop row holds at every crossing. The OTA gain misses 50 dB hot at 1.08 V (see Gain and headroom hot at the low supply). The comparator, the DAC and the reset switch are in the converter's table below.
 
-The converter's short benches, the timing and model benches and a conversion at the centre of code 128 ran at the same ten crossings through ``make crossings`` on ``benches/crossings.toml``, which includes ``signoff/adc.toml``: the integrator as Magic's netlist with its parallel fingers merged, the comparator and the DAC as their extractions, and the flip-flop and the CLKD generator as schematics with estimated wire loads. The model bench at ss with low passives first stopped at both its -40 C and its 125 C runs, where KLU missed the gain bench's -0.30 V operating point; those two sets of short benches were run again after the gain bench moved to the sparse solver (``signoff sim benches/crossings.toml loop gain startup comparator dac switch timing model --corner ss_passives_low,ff_passives_high`` with and without ``--at vdd=1.08 --at temp=125``). The conversions were run again once the controller's d_cosim delay became 100 ps (``signoff sim benches/crossings.toml conversion --at input_code=128`` with each crossing's own options, and ``fast --corner ss_cold --at temp=125``). The timing bench was run again at the locked corners and every crossing after its DAC load was corrected (see Converter benches, DAC load of the timing bench). All of these are on the sources of this change. The start-up, loop and gain figures agree with the table above within the difference between the two views of the integrator.
+The converter's short benches, the timing and model benches and a conversion at the centre of code 128 ran at the same ten crossings through ``make crossings`` on ``benches/crossings.toml``, which includes ``signoff/adc.toml``: the integrator as Magic's netlist with its parallel fingers merged, the comparator and the DAC as their extractions, and the flip-flop and the CLKD generator as schematics with estimated wire loads. On the sources of commit e274cd8 the start-up, reset switch and DAC benches gave 294 ns to 462 ns, 313 Ohm to 1312 Ohm and edge differences of 0.8 ps to 20.5 ps over the crossings. Those benches hold neither the CLKD generator nor the comparator's latch outputs, and were not run again for the fixed CLKD stage. The 80 MHz conversion at ss, 1.08 V and 125 C gave the exact code 128 again on the fixed stage (``signoff sim benches/crossings.toml fast --corner ss_cold --at temp=125``), and the conversion at the centre of code 128 was not run again at the crossings, where the agreement bench's transistor conversions at codes 130 and 172 stand in for it. The benches that do were run at the ten crossings on the sources of commit 8bbebce: the comparator, timing and model benches, the agreement bench at the centres of codes 130 and 172 and the code-width bench (``signoff sim benches/crossings.toml comparator``, ``timing``, ``model``, ``agreement --at input_code=130`` and ``--at input_code=172``, and ``code_width``, one corner a run, with each crossing's own options, as ``make crossings`` runs them). The model columns are the model bench's two sweeps, run through ``measure/model_run.py`` on the block parameters that the agreement bench had measured at the same crossing with the same ``measure/model_params.py``, and not by the model bench itself.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Start-up (ns)
      - Decision (ns)
-     - Reset switch (Ohm)
-     - DAC bench, edge difference (ps)
+     - CLKD (ns)
      - CLKD margin (ns)
-     - Latest DAC edge in the loop (ns)
      - DAC edge at 1 mV (ns)
+     - Latest DAC edge in the loop (ns)
      - Edge difference in the loop (ps)
-     - Backup edge (ns)
      - Model INL, DNL (LSB)
      - Widest band (LSB)
-     - Code 128
+     - Codes 130 and 172
+     - Largest total difference (LSB)
+     - Codes at +0.635 mV and +6.689 mV
    * - ss, 1.08 V, 125 C
-     - 362
-     - 1.29
-     - 941
-     - 18.1
-     - 0.95
-     - 2.95
-     - 3.50
-     - 43.1
-     - 4.61
-     - 0.26, 0.15
-     - 0.125
-     - 128, exact
+     - 1.16
+     - 2.76
+     - 1.07
+     - 3.46
+     - 3.48
+     - 41.3
+     - 0.26, 0.150
+     - 0.150
+     - 130 and 172, as the model
+     - 0.131
+     - 128 and 129
    * - ff, 1.08 V, 125 C
-     - 300
-     - 0.85
-     - 453
-     - 19.6
-     - 0.51
-     - 2.00
-     - 2.13
-     - 35.2
-     - 3.40
-     - 0.54, 0.10
-     - 0.075
-     - 128, exact
-   * - ss, 1.32 V, -40 C
-     - 392
-     - 0.84
-     - 547
-     - 2.1
      - 0.77
-     - 2.29
-     - 2.36
-     - 16.9
-     - 4.30
-     - 0.24, 0.10
-     - 0.075
-     - 128, exact
+     - 1.85
+     - 0.75
+     - 2.27
+     - 2.28
+     - 32.4
+     - 0.54, 0.125
+     - 0.100
+     - 130 and 172, as the model
+     - 0.088
+     - 128 and 129
+   * - ss, 1.32 V, -40 C
+     - 0.77
+     - 2.05
+     - 0.97
+     - 2.48
+     - 2.49
+     - 15.3
+     - 0.24, 0.125
+     - 0.100
+     - 130 and 172, as the model
+     - 0.046
+     - 128 and 129
    * - ff, 1.32 V, -40 C
-     - 326
-     - 0.57
-     - 321
-     - 4.0
-     - 0.45
-     - 1.39
-     - 1.53
-     - 16.9
-     - 3.20
-     - 0.49, 0.07
-     - 0.050
-     - 128, exact
+     - 0.52
+     - 1.40
+     - 0.66
+     - 1.68
+     - 1.68
+     - 16.5
+     - 0.49, 0.075
+     - 0.075
+     - 130 and 172, as the model
+     - 0.100
+     - 128 and 129
    * - ss, low passives, 1.08 V, -40 C
-     - 462
-     - 1.15
-     - 1312
-     - 6.6
-     - 0.80
-     - 2.69
-     - 3.36
-     - 25.5
-     - 4.03
-     - 0.74, 0.12
+     - 1.04
+     - 2.25
+     - 0.58
+     - 2.98
+     - 2.99
+     - 23.3
+     - 0.74, 0.150
      - 0.125
-     - 128, exact
+     - 130 and 172, as the model
+     - 0.155
+     - 128 and 129
    * - ss, low passives, 1.08 V, 125 C
-     - 360
-     - 1.29
-     - 963
-     - 16.6
-     - 0.71
-     - 2.65
-     - 3.26
-     - 40.6
-     - 3.64
-     - 0.64, 0.12
-     - 0.125
-     - 128, exact
-   * - ss, low passives, 1.32 V, -40 C
-     - 381
-     - 0.84
-     - 558
-     - 0.8
-     - 0.55
-     - 1.96
-     - 2.15
-     - 16.3
-     - 3.38
-     - 0.54, 0.10
-     - 0.075
-     - 128, exact
-   * - ff, high passives, 1.32 V, 125 C
-     - 318
-     - 0.67
-     - 370
-     - 15.5
-     - 0.65
-     - 1.78
-     - 1.87
-     - 31.2
-     - 4.13
-     - 0.19, 0.10
-     - 0.075
-     - 128, exact
-   * - ff, high passives, 1.08 V, 125 C
-     - 294
-     - 0.85
-     - 441
-     - 20.5
-     - 0.72
-     - 2.04
+     - 1.16
      - 2.34
-     - 36.3
-     - 4.34
-     - 0.21, 0.10
+     - 0.65
+     - 3.03
+     - 3.04
+     - 38.3
+     - 0.64, 0.150
+     - 0.125
+     - 130 and 172, as the model
+     - 0.155
+     - 128 and 129
+   * - ss, low passives, 1.32 V, -40 C
+     - 0.77
+     - 1.67
+     - 0.58
+     - 2.09
+     - 2.09
+     - 16.2
+     - 0.54, 0.100
      - 0.075
-     - 128, exact
+     - 130 and 172, as the model
+     - 0.113
+     - 128 and 129
+   * - ff, high passives, 1.32 V, 125 C
+     - 0.61
+     - 1.90
+     - 1.06
+     - 2.21
+     - 2.22
+     - 29.5
+     - 0.19, 0.125
+     - 0.100
+     - 130 and 172, as the model
+     - 0.076
+     - 128 and 129
+   * - ff, high passives, 1.08 V, 125 C
+     - 0.77
+     - 2.22
+     - 1.13
+     - 2.65
+     - 2.66
+     - 35.1
+     - 0.24, 0.150
+     - 0.125
+     - 130 and 172, as the model
+     - 0.076
+     - 128 and 129
    * - ff, high passives, 1.32 V, -40 C
-     - 323
-     - 0.57
-     - 313
-     - 3.2
-     - 0.64
-     - 1.63
-     - 1.72
-     - 17.9
-     - 4.11
-     - 0.19, 0.10
+     - 0.52
+     - 1.74
+     - 1.01
+     - 2.03
+     - 2.04
+     - 16.1
+     - 0.19, 0.100
      - 0.075
-     - 128, exact
+     - 130 and 172, as the model
+     - 0.076
+     - 128 and 129
 
-Every conversion gave the exact code with no ngspice error, and the 80 MHz conversion at ss, 1.08 V and 125 C gave the exact code 128 as well. Every row of the converter held at every crossing. The model's INL is largest at ss with low passives, 1.08 V and -40 C (0.74 LSB at code 254), where the DAC ratio is 0.9957 and the INL is mostly that gain error. The edge difference in the loop reaches 43.1 ps at ss, 1.08 V and 125 C against 50 ps, where the DAC bench, which drives the flip-flop and the DAC from kit buffers into fixed summing nodes, gives 18.1 ps. The rest comes from the loop's own drive and load, which that bench leaves out.
+Every code that the transistors gave was the model's, with the count plus integrator state within 0.226 LSB (ss with low passives, 1.08 V, -40 C, code 172), and no ngspice error. Every row of the converter held at every crossing. CLKD came 1.40 ns to 2.76 ns after CLKC, and its margin is smallest at ss with low passives, 1.08 V, -40 C (0.58 ns), where the RC is short and the comparator slow. The model's INL is largest there (0.74 LSB at code 254), where the DAC ratio is 0.9957 and the INL is mostly that gain error, and no code is missing in any sweep. The edge difference in the loop reaches 41.3 ps at ss, 1.08 V and 125 C against 50 ps, where the DAC bench, which drives the flip-flop and the DAC from kit buffers into fixed summing nodes, gave 18.1 ps on the sources of commit e274cd8; the rest comes from the loop's own drive and load, which that bench leaves out.
 
 Mismatch
 --------
@@ -375,7 +364,7 @@ Comparator latch-node wiring
    The first cut decided in 0.92 ns at tt and 1.40 ns at ss_cold, against 0.52 ns and 0.72 ns on the schematic, because outp and outn carried about 10 fF each, 3.1 fF of it between them. The NMOS drain tracks were moved under the short devices and the middle tracks reordered, which gives 7.29 fF on both latch nodes and 0.72 ns and 1.03 ns (``signoff run signoff/comparator.toml``). An earlier order left outp at 7.1 fF and outn at 8.6 fF, which adds latch offset.
 
 Comparator completion gate wiring
-   With the completion NAND first added beside the latch, outn coupled 2.4 fF to the set and reset nets and outp 0.9 fF, and the comparator's trip point on the converter moved from +0.33 mV to -1.39 mV at tt. The middle tracks now run Q, outp, the input and preamplifier nets, outn and QB, with set and reset above an empty track and CLK and clkb spanning their mirror image. Every coupling to the latch and input nodes then matches its mirror within 0.04 fF, and the trip points read +0.18 mV and +0.25 mV at tt (``signoff sim signoff/adc.toml timing --corner tt``). The latch nodes carry 10.7 fF each, and the decision at 10 mV takes 0.83 ns at tt and 1.16 ns at ss_cold.
+   With the completion NAND first added beside the latch, outn coupled 2.4 fF to the set and reset nets and outp 0.9 fF, and the comparator's trip point on the converter moved from +0.33 mV to -1.39 mV at tt. The middle tracks now run Q, outp, the input and preamplifier nets, outn and QB, with set and reset above an empty track and CLK and clkb spanning their mirror image. Every coupling to the latch and input nodes then matches its mirror within 0.04 fF, and the trip points read +0.18 mV and +0.25 mV at tt (``signoff sim signoff/adc.toml timing --corner tt``). The latch nodes carry 10.7 fF each, and the decision at 10 mV took 0.83 ns at tt and 1.16 ns at ss_cold. The gate and its wiring went with the completion-timed CLKD (Loop delay, Codes that moved with the decision time).
 
 Integrator grid and implants
    Placements and some resistor segment lengths were off the 5 nm grid. Every coordinate is snapped and segment counts are chosen so that lengths land on it. At a 1.6 um resistor pitch the pSD, EXTBlock and SalBlock gaps were 0.24 um. A 1.36 um pitch lets them merge, and the trims stand 0.5 um from their neighbours (Sal.d).
@@ -410,22 +399,25 @@ Path of the cosimulated controller
 Loop delay
 ----------
 
-CLKD rises on the first of two edges. The comparator's completion output DONE (a NAND of its set and reset inverters, high once either latch output has passed its inverter) goes through an RC of 0.55 ns into a kit buffer, which covers the SR latch's last gate, the flip-flop's setup time and the 0.3 ns margin at every transistor corner, and spreads only with the passives. A late backup from CLKC through a 28 kOhm and 200 fF RC (3.2 ns to 5.1 ns) raises CLKD if a decision never completes. The two meet in a kit a21o gate, CLKD = DONE' or (CLKC and backup), so CLKD falls 1.9 ns to 4.7 ns after CLKC over the corners and crossings, once the comparator has reset, whichever edge raised it. The backup comes before CLKC falls even at 80 MHz, so the controller keeps its clock.
+CLKD is a fixed delay of CLKC (``circuits/clkd_generator.sp``): an 11 kOhm rppd and a 100 fF MIM capacitor (1.1 ns) into two sg13g2_dlygate4sd3_1 and a sg13g2_buf_2. The gates slow with the comparator's transistors, so at ss CLKD moves out with the slow decision, and the RC spreads only with the passives. Over the locked corners and the ten crossings CLKD comes 1.40 ns to 2.76 ns after CLKC, at least 0.58 ns after the comparator output has settled at 1 mV beyond its trip points with the flip-flop's setup time, and the DAC at 1 mV of overdrive switches at most 3.47 ns after CLKC (``timing`` bench, Crossings). Every decision down to 1 mV therefore precedes CLKD, and the DAC charge of a period does not depend on when the comparator decided. CLKD falls 1.48 ns to 2.93 ns after CLKC falls, so the controller counts BIT half a period after it changes.
 
 Fixed delay stage over the passive corners
-   CLKD came from a 20 kOhm and 200 fF RC stage into a kit buffer. At ss_cold, with the high passives, CLKD followed CLKC by 4.46 ns and the DAC by 5.28 ns (0.21 T), and the INL sweep at tt had 53 places where a higher input gave a lower code, in bands up to 0.150 LSB (0.225 LSB at ss_cold), from ``signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot`` on a worktree of commit 3c2bad4 with the band measurement of this change. The stage spreads 1.54 times over the passive corners and temperature, so no fixed RC brings the DAC within 3.75 ns at high passives and still follows the slowest decision at low passives. CLKD now follows the comparator's completion, as above.
+   CLKD came from a 20 kOhm and 200 fF RC stage into a kit buffer. At ss_cold, with the high passives, CLKD followed CLKC by 4.46 ns and the DAC by 5.28 ns (0.21 T), and the INL sweep at tt had 53 places where a higher input gave a lower code, in bands up to 0.150 LSB (0.225 LSB at ss_cold), from ``signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot`` on a worktree of commit 3c2bad4 with the band measurement of commit e274cd8. An RC alone spreads 1.54 times over the passive corners and temperature, so no RC alone brings the DAC within 3.75 ns at high passives and still follows the slowest decision at low passives. The present stage takes most of its delay from kit gates, which track the comparator.
 
 Kit delay cells as the margin
-   With DONE into one kit delay cell, CLKD came 0.05 ns to 0.12 ns after the settled SR latch output with sg13g2_dlygate4sd1_1 (ff_hot to ss_cold) and 0.21 ns to 0.37 ns with sg13g2_dlygate4sd3_1 (ff at 1.32 V and -40 C to ss_cold), at 1 mV of overdrive in an early copy of the timing deck on the comparator schematic, against the flip-flop's setup time plus 0.3 ns. A chain of such cells would double at ss and add edges to every cycle. The margin is an RC into a buffer instead.
+   In a completion-timed CLKD, with the comparator's completion output into one kit delay cell, CLKD came 0.05 ns to 0.12 ns after the settled SR latch output with sg13g2_dlygate4sd1_1 (ff_hot to ss_cold) and 0.21 ns to 0.37 ns with sg13g2_dlygate4sd3_1 (ff at 1.32 V and -40 C to ss_cold), at 1 mV of overdrive in an early copy of the timing deck on the comparator schematic, against the flip-flop's setup time plus 0.3 ns. That margin was then an RC into a buffer.
 
 Margin RC too slow at the low supply
-   With an 8 kOhm and 100 fF margin RC, CLKD came 0.70 ns after the settled output at ff, 1.32 V, -40 C, but 1.52 ns at ss_cold, where the buffer switches late on the slow edge at 1.08 V, which put the DAC edge 3.39 ns after CLKC at 1 mV (early timing deck, comparator schematic). At 5.5 kOhm the margin is 0.46 ns to 1.07 ns and the latest in-loop DAC edge 3.02 ns (``clkd_margin`` and ``dac_edge`` below).
+   In the same completion-timed CLKD, an 8 kOhm and 100 fF margin RC put CLKD 0.70 ns after the settled output at ff, 1.32 V, -40 C, but 1.52 ns at ss_cold, where the buffer switches late on the slow edge at 1.08 V, which put the DAC edge 3.39 ns after CLKC at 1 mV (early timing deck, comparator schematic). A 5.5 kOhm margin RC gave 0.46 ns to 1.07 ns and a latest in-loop DAC edge of 3.02 ns (run B of the README).
 
 One millivolt about zero instead of about the trip point
    The first timing bench stepped the comparator's input to +1 mV and -1 mV. On the drawn comparator, whose trip point then sat at -1.39 mV, the -1 mV decision never came. The bench now finds both trip points (after a one and after a zero) by the bisection of the model's offset deck and applies 1 mV beyond each.
 
 In-loop edge difference taken from CLKC
-   Near mid-scale the loop settles into a limit cycle that decides its ones at a large overdrive and its zeros at a small one, so with CLKD on the completion the mean delays from CLKC to a rising and a falling DAC edge differed by 130 ps at tt, and the model, which applied them as the DAC's own delays, read an INL of 0.59 LSB at code 127. The edge difference and the model's DAC delays are now taken from CLKD in each cycle, and the model's CLKD delay is the mean over the cycles: 21 ps to 29 ps of difference and an INL of 0.34 LSB to 0.44 LSB (``signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot``, on the sources of this change).
+   Near mid-scale the loop settles into a limit cycle that decides its ones at a large overdrive and its zeros at a small one, so with CLKD on the comparator's completion the mean delays from CLKC to a rising and a falling DAC edge differed by 130 ps at tt, and the model, which applied them as the DAC's own delays, read an INL of 0.59 LSB at code 127. The edge difference and the model's DAC delays are taken from CLKD in each cycle, and the model's CLKD delay is the mean over the cycles.
+
+Codes that moved with the decision time
+   With CLKD on the comparator's completion, through a 0.55 ns RC margin after a completion NAND or on a late backup from CLKC, the flip-flop and the DAC switched later as the overdrive shrank: in a whole conversion at tt CLKD came 1.4 ns after CLKC at large overdrive and 2.1 ns near zero. For an input near a simple fraction of full scale the integrator returns close to the threshold at the same point of its bit pattern many times in a conversion, and tens of late DAC edges of one direction, 0.2 ns to 0.5 ns each in 25 ns periods, added up to one or two LSB. At tt +0.635 mV and +6.689 mV both converted to 128, so code 128 was at least 1.55 LSB wide (DNL 0.55 LSB), and at ss, 1.08 V, 125 C the transistors gave 128 and 170 at the centres of codes 130 and 172, where the model, which took one mean CLKD delay, gave 130 and 172 (``signoff sim signoff/adc.toml code_width --corner tt`` and ``agreement --corner ss_cold --at vdd=1.08 --at temp=125 --at input_code=130,172`` on commit 850eb72, which added those rows). The modulator now takes CLKD from the fixed stage above, and the comparator lost its completion NAND. The same benches give 128 and 129 for the two inputs at tt, which no longer share a code, and 130 and 172 on both the transistors and the model at ss, 1.08 V, 125 C (``signoff sim signoff/adc.toml code_width --corner tt`` and ``signoff sim benches/crossings.toml agreement --corner ss_cold --at vdd=1.08 --at temp=125`` with ``--at input_code=130`` and ``--at input_code=172``, on the sources of commit 8bbebce). A first cut had a third delay cell, an sg13g2_dlygate4sd1_1, and took 46,674 time points over 60 cycles at tt against 42,366 without it (probe runs of the conversion deck), for margin that the rows did not need, so it was dropped. The model also takes the comparator's decision time at 1 mV beyond its trip points from the decision deck (``comparator_delay_1mv_ns``), lengthens a decision by the same time for each decade of overdrive below 10 mV, loses a decision not reached before CLK falls, and leaves the flip-flop the latch's last decision when CLKD comes first. With the parameters measured at each corner and crossing, a decision comes after CLKD only within 11 uV of the trip point (ss with low passives, 1.08 V, -40 C; 0.7 uV at ss_cold), 0.003 LSB.
 
 Over-range recovery
 -------------------
@@ -470,6 +462,12 @@ Comparator offset from a ramp
 
 Modulator operating point at ss_cold
    The short modulator run that times CLKD and the DAC edges stopped at ss_cold with "timestep too small" and every node at nan. It converges once ``.ic`` holds RST, FORCE and the reset switch gates at the levels that their sources drive.
+
+Operating point of the RC deck at low passives
+   With the fixed CLKD stage and the comparator without its completion gate, the model bench's RC deck found no operating point at ss with low passives, 1.08 V, -40 C, and the bench gave no figure there (the model bench of ``make crossings`` at that corner, on a first cut of the fixed stage). The deck now sets both summing nodes to the sensor's 0.6 V common mode with ``.nodeset``, as it already did the outputs, and the bench reads a DAC ratio of 0.9957 and an INL of 0.74 LSB there.
+
+Count plus state at ss_cold
+   On the fixed CLKD stage the agreement bench's count plus integrator state at ss_cold reads 15.45, 127.95 and 240.47 on the transistors at the centres of codes 16, 128 and 240, and 15.88, 128.16 and 240.12 on the model, while both give the codes 16, 128 and 240 (run G of the README). The differences, 0.433 LSB and 0.348 LSB at the ends, miss the 0.25 LSB of ``model_agreement_total_ends``; at ff_hot they are 0.162 LSB and 0.081 LSB. Conversions at ss_cold with the comparator's completion gate put back, and with the DAC edge about 0.4 ns earlier (a 5.5 kOhm delay resistor), gave the same transistor totals within 0.003 LSB (``signoff sim signoff/adc.toml conversion --corner ss_cold --at input_code=16,240`` on patched copies of commit 8bbebce). The model gives the same totals within 0.03 LSB with the CLKD and DAC delays of the completion-timed CLKD, and exactly the same with the model code of commit 850eb72, on the parameters of run G. The row held on commit 850eb72, so the decision-time error of the completion-timed CLKD had hidden a model error of about 0.3 % in gain at ss_cold: the transistors' totals lie within 0.11 LSB of 257 vin + 127.5, while the model's DAC ratio of 0.9980 and its OTA leak move its totals by 0.32 LSB at the ends. The missing term is not found yet, and the row stands in ``signoff/pending``.
 
 Bits that do not alternate
    Near mid-scale the loop settles into the pattern 1100 rather than 1010, because the DAC lands a few nanoseconds after each clock edge. The clock-path run therefore lasts 29 cycles and averages about six edges of each kind after the first two cycles, and fails with fewer than three.
@@ -544,6 +542,6 @@ Constant-gm bias and CPU time
    With the constant-gm bias, its cascodes and start-up devices, and the split folding sources, a tt conversion at code 128 on the merged netlist takes 450 CPU-s run alone, 1.70 CPU-s a cycle, against 344 s before (``ngspice -b`` on the deck that ``signoff`` wrote in the sign-off run of commit 973fa5c, with and without ``rshunt=1e10``, which gave 450.0 s and 450.6 s). The whole ``.ci/run`` on a clean clone of commit f85f662 took 2,337 s (39.0 minutes) on 8 cores, against 1,644 s on commit 1bd7001, because the converter's spec group took 1,783 s instead of 1,297 s. On a 2-core machine the transistor conversions alone need about 95 minutes, close to CI's 120.
 
 Completion-timed CLKD and CPU time
-   With the CLKD generator and the comparator's completion gate, a tt conversion at code 128 takes 539 CPU-s run alone, 2.04 CPU-s a cycle, against 450 s before (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=128``, user and system time of the whole command, on the sources of run B of the README). The about 6,600 transistor cycles of a sign-off then need about 13,500 CPU-s, which a 2-core machine can't finish within the 120 minutes of CI together with the rest of ``.ci/run``. On 8 cores the whole ``.ci/run`` took 46.1 minutes with the configurations run one after another (run B of the README), over the 45 minutes aimed at. Run side by side, so that the integrator's benches could use the cores that the converter's last conversions leave idle, it took 47.1 minutes (run D), because the two runs slowed each other from the start, and the configurations run one after another again.
+   With the CLKD generator and the comparator's completion gate, a tt conversion at code 128 takes 539 CPU-s run alone, 2.04 CPU-s a cycle, against 450 s before (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=128``, user and system time of the whole command, on the sources of run B of the README). The about 6,600 transistor cycles of a sign-off then need about 13,500 CPU-s, which a 2-core machine can't finish within the 120 minutes of CI together with the rest of ``.ci/run``. On 8 cores the whole ``.ci/run`` took 46.1 minutes with the configurations run one after another (run B of the README), over the 45 minutes aimed at. Run side by side, so that the integrator's benches could use the cores that the converter's last conversions leave idle, it took 47.1 minutes (run D), because the two runs slowed each other from the start, and the configurations run one after another again. With the fixed CLKD stage, the ``code_width`` bench and the agreement runs at ss, 1.08 V, 125 C, the whole ``.ci/run`` took 4,142 s (69.0 minutes, run G of the README), and the ``code_width`` bench, whose two conversions run one after the other in one deck, finished last. A conversion has not been timed alone on the fixed stage.
 
 A transistor-level conversion of 264 clock periods at tt took 328 CPU seconds on its own with the integrator schematic (``signoff sim signoff/adc.toml conversion --corner tt --at input_code=32``), which is 1.24 CPU seconds a cycle, and 344 s with the drawn integrator through its merged extraction under KLU. The d_cosim controller adds about 25 us of CPU to every accepted time point, a few percent of that. In the whole ``.ci/run`` on a clean clone of commit 1bd7001 (8 cores), one typical conversion took 281 s to 324 s of wall time, one repeat run (524 cycles) 616 s to 693 s, one 80 MHz run 349 s to 378 s and one agreement run, with its block parameters beside it, 315 s to 403 s. These add up to about 8,500 s, so a 2-core machine needs about 75 minutes for them. The whole run took 1,644 s, of which the converter's spec group took 1,297 s and the integrator's configuration about 200 s. With the integrator schematic and three agreement conversions it had taken 2,111 s on commit 5782559, when the sparse solver also ran the integrator's own benches on Magic's netlist.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. A reading of the drawn core gave W1 to W6, a review of the plan's later changes X1 to X4, and a run and reading of the drawn integrator inside the converter Y0 to Y3. The table lists those that the design has covered so far, with W1, W2, X2 and Y0 to Y3 covered by the constant-gm bias and the changes made with it. W4 to W6, X1, X4 and Y1 belong to the loop-delay work and are not entered yet. Each finding is listed below with the test or run that covers it.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and with ideal-loop arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added cases S1 and S2. The first whole converter was then read with the specification, the plan and the netlists, and its crossings run with the project's own benches, which gave V1 to V4. The move of the output common mode that fixed V2 changes the plan, and is entered as C1. It was checked with the same benches and crossings, but has not been read by a reviewer outside the design. A reading of the drawn core gave W1 to W6, a review of the plan's later changes X1 to X4, and a run and reading of the drawn integrator inside the converter Y0 to Y3. Transistor conversions at inputs whose integrator returns near the threshold often gave U1. The table lists those that the design has covered so far, with W1, W2, X2 and Y0 to Y3 covered by the constant-gm bias and the changes made with it, and W4 to W6, X1, X4, Y1 and U1 by the loop-delay work. Each finding is listed below with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R3
      - high
      - The CPU budget had no basis, and a chain of kit delay cells would dominate the time step.
-     - One delay stage for CLKD (an rppd and cap_cmim RC into a kit buffer). CPU time a cycle is measured on a transistor conversion and recorded in the README.
+     - CLKD comes from one rppd and cap_cmim RC into two kit delay cells and a kit buffer (W5); a third cell of a first cut added 10 % to the time points of a conversion and was dropped. CPU time a cycle is measured on a transistor conversion and recorded in the README.
      - Measured: 1.24 CPU seconds a cycle for a 264-cycle conversion at tt run alone on the schematic, and 1.30 (344 s) with the drawn integrator through its merged extraction under KLU. The whole ``.ci/run`` on 8 cores took 1,644 s on a clean clone of commit 1bd7001, with the drawn integrator in every converter run and seven agreement conversions. The transistor conversions dominate: the converter's spec group took 1,297 s of it. With the constant-gm bias a tt conversion takes 450 CPU-s alone (1.70 CPU-s a cycle), and the whole ``.ci/run`` on a clean clone of commit f85f662 took 2,337 s (39.0 minutes) on 8 cores.
    * - R4
      - medium
@@ -35,7 +35,7 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R5
      - low
      - A chain of kit delay cells slows by 1.57 from tt to ss at 1.08 V and 125 C, which pushes the loop delay to 0.22 T and BIT close to its sampling edge at 80 MHz.
-     - The controller runs on CLKD and samples BIT on its falling edge. CLKD now follows the comparator's completion (W5), so it tracks the decision at every corner and crossing.
+     - The controller runs on CLKD and samples BIT on its falling edge. CLKD is a fixed delay of CLKC whose kit gates slow with the comparator (W5), so it follows the decision at every corner and crossing.
      - ``clkd_margin`` at every corner, and the crossing runs of the timing, comparator and fast benches at ss, 1.08 V and 125 C (``make crossings``), recorded in the design notes.
    * - R6
      - low
@@ -50,7 +50,7 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R8
      - medium
      - A flip-flop clocked half a period late moves the code edges of the ideal loop by up to 0.37 LSB, most of the DNL budget.
-     - CLKD follows the comparator's completion (W5), and the latest in-loop DAC edge comes at most 3.02 ns (0.12 T at 40 MHz) after CLKC.
+     - CLKD is a fixed delay of CLKC (W5), and the latest in-loop DAC edge comes at most 3.49 ns (0.14 T at 40 MHz) after CLKC.
      - ``model_dnl`` and ``dac_edge``, with CLKD and the DAC edges timed at each corner on the modulator's own clock path (``clkd_delay_ns``, ``dac_rise_ns``, ``dac_fall_ns``, ``dac_latest_ns`` of the ``model`` bench).
    * - S1
      - medium
@@ -96,7 +96,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - medium
      - Nine agreement conversions and the drawn integrator at 1.5 times the schematic's CPU would make about 7,100 transistor cycles, over the 30-minute aim on eight cores and about 110 CPU minutes on two.
      - Mid-scale at every corner and the two end codes at ss_cold and ff_hot only, seven agreement conversions. The drawn integrator is simulated through Magic's netlist with its parallel fingers merged, under the KLU solver, at 1.05 times the schematic's CPU at tt.
-     - The CI wall time recorded in the README: 1,644 s (27.4 minutes) for the whole ``.ci/run`` on a clean clone of commit 1bd7001 on 8 cores, with about 8,500 s of transistor conversions. With the drawn integrator, the constant-gm bias and the completion-timed CLKD it is 2,764 s and 2,912 s (46.1 and 48.5 minutes, runs B and E of the README), over the 45 minutes, and stands in ``signoff/pending`` as ``ci_wall_time``.
+     - The CI wall time recorded in the README: 1,644 s (27.4 minutes) for the whole ``.ci/run`` on a clean clone of commit 1bd7001 on 8 cores, with about 8,500 s of transistor conversions. With the drawn integrator, the constant-gm bias, the fixed CLKD stage and the rows of U1 it is 4,142 s (69.0 minutes, run G of the README), over the 45 minutes, and stands in ``signoff/pending`` as ``ci_wall_time``.
    * - W2
      - medium
      - The loop phase margin at ff with high passives, 1.32 V and -40 C was 55.56 deg on the extracted integrator with a fixed bias, 0.56 deg above the row, and no corner of the project held that crossing.
@@ -130,18 +130,18 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - W5, X1
      - low, high
      - CLKD came from an rppd and cap_cmim RC into a kit buffer, 4.46 ns after CLKC at ss_cold, and the DAC followed at 5.28 ns (0.21 T) against the 0.15 T of R8. The stage spreads 1.54 times over the passive corners and temperature, so no fixed RC both brings the DAC within 3.75 ns at high passives and follows the slow comparator at low passives. The DAC edge difference was taken from the DAC alone with ideal drive.
-     - The comparator gained a completion output DONE (a NAND of its set and reset inverters). CLKD is DONE through a 0.55 ns RC margin into a kit buffer, or CLKC through a late 28 kOhm and 200 fF backup RC, in a kit a21o gate (``circuits/clkd_generator.sp``). The model bench measures the mean CLKD delay and the DAC delays from CLKD in the loop at each corner, and the model takes them. The comparator layout gained the NAND with its latch-node couplings matched (design notes, Comparator completion gate wiring).
-     - Project rows of ``signoff/adc.toml``: ``clkd_margin`` (``timing`` bench, ``measure/clkd_timing.py``: CLKD after the settled SR latch output at 1 mV beyond each of the comparator's trip points, less the flip-flop's setup time found by bisection, at least 0.3 ns), ``dac_edge`` (the latest in-loop DAC edge of the ``model`` bench, at most 3.75 ns) and ``dac_skew`` (the in-loop rising and falling delays from CLKD, at most 50 ps). The fault ``tests/faults/clkd_margin.patch`` (a 0.5 kOhm margin resistor) is caught by ``clkd_margin`` (0.19 ns at ff_hot in a patched copy). Over the locked corners and the ten crossings of ``make crossings`` the margin is at least 0.45 ns (ff, 1.32 V, -40 C), the latest in-loop DAC edge at most 3.02 ns (ss_cold), the DAC edge at 1 mV of overdrive at most 3.63 ns (ss_cold) and the edge difference at most 43.1 ps (ss, 1.08 V, 125 C), from the runs named in the design notes, Crossings.
+     - CLKD is CLKC through an 11 kOhm and 100 fF RC into two kit delay cells and a kit buffer (``circuits/clkd_generator.sp``): the gates slow with the comparator's transistors, and the RC spreads only with the passives. The model bench measures the mean CLKD delay and the DAC delays from CLKD in the loop at each corner, and the model takes them.
+     - Project rows of ``signoff/adc.toml``: ``clkd_margin`` (``timing`` bench, ``measure/clkd_timing.py``: CLKD after the settled SR latch output at 1 mV beyond each of the comparator's trip points, less the flip-flop's setup time found by bisection, at least 0.3 ns), ``dac_edge`` (the latest in-loop DAC edge of the ``model`` bench, at most 3.75 ns) and ``dac_skew`` (the in-loop rising and falling delays from CLKD, at most 50 ps). The fault ``tests/faults/clkd_margin.patch`` (a 0.5 kOhm delay resistor) is caught by ``clkd_margin`` (-0.04 ns at ff_hot, and no value at tt and ss_cold, where the late decision's DAC edge never comes within the deck in a patched copy). Over the locked corners and the ten crossings of ``make crossings`` the margin is at least 0.58 ns (ss with low passives, 1.08 V, -40 C), the latest in-loop DAC edge at most 3.49 ns (ss_cold), the DAC edge at 1 mV of overdrive at most 3.47 ns (ss_cold) and the edge difference at most 41.3 ps (ss, 1.08 V, 125 C), from the runs named in the design notes, Crossings.
    * - W4
      - low
      - The comparator and DAC benches at both passive corners, the 80 MHz conversion at ss, 1.08 V, 125 C and the model bench at ss and ff at 1.08 V and 125 C had not been run. On commit 377eb53 the conversion bench at ss, 1.08 V, 125 C printed d_cosim "time reversal" errors at 66.7 ns, reproduced here on commit 3c2bad4, so signoff voided runs whose codes were right.
-     - ``make crossings`` runs the short benches, the timing and model benches and a conversion at the centre of code 128 on the drawn blocks at ss and ff at 1.08 V and 125 C and at 1.32 V and -40 C, at ss with low passives and ff with high passives, and at both of those at 1.08 V and 125 C and at 1.32 V and -40 C, and the 80 MHz conversion at ss, 1.08 V, 125 C. The controller's d_cosim output delay is 100 ps instead of 10 ps, so that its outputs rarely make it cut a step back, which a second cut by ngspice turned into a time reversal.
-     - Design notes, Crossings, with the command and view of each figure. Every conversion there gave the exact code with no ngspice error, every row held, and the model's INL reached 0.74 LSB at ss with low passives, 1.08 V and -40 C (a gain error of the DAC ratio 0.9957 at code 254) against 1 LSB.
+     - ``make crossings`` runs the short benches, the timing and model benches, a conversion at the centre of code 128, the agreement bench at the centres of codes 130 and 172 and the code-width bench on the drawn blocks at ss and ff at 1.08 V and 125 C and at 1.32 V and -40 C, at ss with low passives and ff with high passives, and at both of those at 1.08 V and 125 C and at 1.32 V and -40 C, and the 80 MHz conversion at ss, 1.08 V, 125 C. The controller's d_cosim output delay is 100 ps instead of 10 ps, so that its outputs rarely make it cut a step back, which a second cut by ngspice turned into a time reversal.
+     - Design notes, Crossings, with the command and view of each figure. On the fixed CLKD stage every transistor code there was the model's (codes 130 and 172, and 128 and 129 at +0.635 mV and +6.689 mV), with no ngspice error, every row held, and the model's INL reached 0.74 LSB at ss with low passives, 1.08 V and -40 C (a gain error of the DAC ratio 0.9957 at code 254) against 1 LSB.
    * - W6
      - medium
-     - The transfer is not monotonic near code edges. On the fixed delay stage, the model's 0.025 LSB sweep had 53 places where a higher input gave a lower code at tt, 87 at ss_cold and 42 at ff_hot, in bands up to 0.150 LSB, 0.225 LSB and 0.125 LSB (``signoff sim signoff/adc.toml model`` on a worktree of commit 3c2bad4 with the band measurement of this change). The excess loop delay mixes two consecutive bits into each period's DAC charge.
-     - The shorter loop delay of W5. The model bench prints ``nonmonotonic_places`` and the widest band, ``nonmonotonic_band_lsb``, at each corner, and the datasheet states them. A return-to-zero DAC or a compensation of the excess delay, which would bring the bands to 0.05 LSB or less, is not built.
-     - The ``model`` bench's band figure: 0.075 LSB, 0.125 LSB and 0.050 LSB at tt, ss_cold and ff_hot, and at most 0.125 LSB over the crossings. The ideal loop with a DAC edge 3.75 ns after the clock gives 0.125 LSB, and with 2.2 ns 0.075 LSB.
+     - The transfer is not monotonic near code edges. On the fixed delay stage, the model's 0.025 LSB sweep had 53 places where a higher input gave a lower code at tt, 87 at ss_cold and 42 at ff_hot, in bands up to 0.150 LSB, 0.225 LSB and 0.125 LSB (``signoff sim signoff/adc.toml model`` on a worktree of commit 3c2bad4 with the band measurement of commit e274cd8). The excess loop delay mixes two consecutive bits into each period's DAC charge.
+     - The shorter loop delay of W5, with the DAC on a fixed delay of CLKC. The model bench prints ``nonmonotonic_places`` and the widest band, ``nonmonotonic_band_lsb``, at each corner, and the datasheet states them. A return-to-zero DAC or a compensation of the excess delay, which would bring the bands to 0.05 LSB or less, is not built.
+     - The ``model`` bench's band figure: 0.100 LSB, 0.150 LSB and 0.075 LSB at tt, ss_cold and ff_hot, and at most 0.150 LSB over the crossings. The ideal loop with a DAC edge 3.75 ns after the clock gives 0.125 LSB, and with 2.2 ns 0.075 LSB.
    * - X4
      - low
      - The plan gave INL and DNL of ±0.07 LSB for a loop delay of 0.15 T, but the ideal loop gives more there.
@@ -151,4 +151,9 @@ The architecture was reviewed before design work by reviewers who had only the s
      - medium
      - ``model_agreement`` and ``model_agreement_ends`` compare codes at code centres, 0.5 LSB from the nearest edge, so a model error below about 1.5 LSB could not fail them.
      - The transistor conversion prints the integrator's differential state at the last comparator clock before VALID, the end of the counted window (``end_state_v``), and the model writes its own state at the same clock. The agreement bench adds each state, in counts of the DAC's step over one period, to the code and prints ``total_difference_lsb``. With the model's ideal parameters the total is 257 vin + 127.5 at any RC (``tests/test_model.py``).
-     - Project rows ``model_agreement_total`` (code 128 at every corner) and ``model_agreement_total_ends`` (codes 16 and 240 at ss_cold and ff_hot), at most 0.25 LSB. Against the transistor runs of codes 16 and 240 at ss_cold and ff_hot, a model with an OTA gain of 34 dB moved the total by 0.77 LSB to 1.10 LSB and one with the DAC ratio 1 % high by 0.97 LSB to 1.19 LSB, while its code moved by one. An error of RC alone moved the total by no more than 0.35 LSB (RC doubled, ss_cold, code 240) and by 0.12 LSB or less at 0.7 times, so the row sees a doubled RC at one of the four runs and a short one at none (agreement runs with ``signoff sim signoff/adc.toml agreement --corner ss_cold,ff_hot --at input_code=16,240`` on the sources of this change, with the model run again on edited parameter files).
+     - Project rows ``model_agreement_total`` (code 128 at every corner) and ``model_agreement_total_ends`` (codes 16 and 240 at ss_cold and ff_hot), at most 0.25 LSB. Against the transistor runs of codes 16 and 240 at ss_cold and ff_hot, a model with an OTA gain of 34 dB moved the total by 0.77 LSB to 1.10 LSB and one with the DAC ratio 1 % high by 0.97 LSB to 1.19 LSB, while its code moved by one. An error of RC alone moved the total by no more than 0.35 LSB (RC doubled, ss_cold, code 240) and by 0.12 LSB or less at 0.7 times, so the row sees a doubled RC at one of the four runs and a short one at none (agreement runs with ``signoff sim signoff/adc.toml agreement --corner ss_cold,ff_hot --at input_code=16,240`` on the sources of this change, with the model run again on edited parameter files). On the fixed CLKD stage ``model_agreement_total_ends`` misses at ss_cold (0.433 LSB at code 16) and stands in ``signoff/pending`` (design notes, Count plus state at ss_cold).
+   * - U1
+     - high
+     - DAC charge followed the comparator's decision time: code 128 spanned 1.55 LSB at tt, and codes 130 and 172 read 2 LSB low at ss, 1.08 V, 125 C.
+     - CLKD is a fixed delay of CLKC (W5).
+     - ``code_128_width``, ``model_agreement_slow_hot``.
