@@ -131,7 +131,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - low, high
      - CLKD came from an rppd and cap_cmim RC into a kit buffer, 4.46 ns after CLKC at ss_cold, and the DAC followed at 5.28 ns (0.21 T) against the 0.15 T of R8. The stage spreads 1.54 times over the passive corners and temperature, so no fixed RC both brings the DAC within 3.75 ns at high passives and follows the slow comparator at low passives. The DAC edge difference was taken from the DAC alone with ideal drive.
      - CLKD is CLKC through an 11 kOhm and 100 fF RC into two kit delay cells and a kit buffer (``circuits/clkd_generator.sp``): the gates slow with the comparator's transistors, and the RC spreads only with the passives. The model bench measures the mean CLKD delay and the DAC delays from CLKD in the loop at each corner, and the model takes them.
-     - Project rows of ``signoff/adc.toml``: ``clkd_margin`` (``timing`` bench, ``measure/clkd_timing.py``: CLKD after the settled SR latch output at 1 mV beyond each of the comparator's trip points, less the flip-flop's setup time found by bisection, at least 0.3 ns), ``dac_edge`` (the latest in-loop DAC edge of the ``model`` bench, at most 3.75 ns) and ``dac_skew`` (the in-loop rising and falling delays from CLKD, at most 50 ps). The fault ``tests/faults/clkd_margin.patch`` (a 0.5 kOhm delay resistor) is caught by ``clkd_margin`` (-0.04 ns at ff_hot, and no value at tt and ss_cold, where the late decision's DAC edge never comes within the deck in a patched copy). Over the locked corners and the ten crossings of ``make crossings`` the margin is at least 0.58 ns (ss with low passives, 1.08 V, -40 C), the latest in-loop DAC edge at most 3.49 ns (ss_cold), the DAC edge at 1 mV of overdrive at most 3.47 ns (ss_cold) and the edge difference at most 41.3 ps (ss, 1.08 V, 125 C), from the runs named in the design notes, Crossings.
+     - Project rows of ``signoff/adc.toml``: ``clkd_margin`` (``timing`` bench, ``measure/clkd_timing.py``: CLKD after the settled SR latch output at 1 mV beyond each of the comparator's trip points, less the flip-flop's setup time found by bisection, at least 0.3 ns), ``dac_edge`` (the latest in-loop DAC edge of the ``model`` bench, at most 3.75 ns) and ``dac_skew`` (the in-loop rising and falling delays from CLKD, at most 50 ps). The fault ``tests/faults/clkd_margin.patch`` (a 0.5 kOhm delay resistor) is caught by ``clkd_margin`` (-0.18 ns at tt, -0.51 ns at ss_cold and -0.04 ns at ff_hot in a patched copy). Over the locked corners and the ten crossings of ``make crossings`` the margin is at least 0.58 ns (ss with low passives, 1.08 V, -40 C), the latest in-loop DAC edge at most 3.49 ns (ss_cold), the DAC edge at 1 mV of overdrive at most 3.47 ns (ss_cold) and the edge difference at most 41.3 ps (ss, 1.08 V, 125 C), from the runs named in the design notes, Crossings.
    * - W4
      - low
      - The comparator and DAC benches at both passive corners, the 80 MHz conversion at ss, 1.08 V, 125 C and the model bench at ss and ff at 1.08 V and 125 C had not been run. On commit 377eb53 the conversion bench at ss, 1.08 V, 125 C printed d_cosim "time reversal" errors at 66.7 ns, reproduced here on commit 3c2bad4, so signoff voided runs whose codes were right.

@@ -17,7 +17,7 @@ An 8-bit incremental ADC macro for a microcontroller on IHP SG13G2. It converts 
 
 ## Results
 
-Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit 8bbebce (run G), unless it names another run. Run G gave `SIGNOFF PASS` on `signoff/comparator.toml`, `SIGNOFF OPEN` on `signoff/integrator.toml` and `SIGNOFF FAIL` on `signoff/adc.toml`, where `model_agreement_total_ends` missed and the planted CLKD fault gave no figure; the row now stands in `signoff/pending`, and the timing deck runs a fifth period so that the fault reads as a late edge (commit e5178e7). Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. `signoff/integrator.toml` adds ss with low passives (ss_passives_low, 1.08 V, -40 C) and ff with high passives (ff_passives_high, 1.32 V, 125 C). "Model" is the real-number model with the block parameters of that corner. "Converter" is `signoff/adc.toml`, where the integrator, the comparator and the feedback DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged, which `make extraction` writes) and the flip-flop and the CLKD generator are schematics with estimated wire loads. "Block" is `signoff/integrator.toml` and `signoff/comparator.toml`, where the same blocks are Magic's netlists with every finger a device. The margin is taken at the worst figure of the view that decides the row.
+Every figure below comes from the sign-off run in `.ci/run` on a clean clone of commit 8bbebce (run G), unless it names another run. Run G gave `SIGNOFF PASS` on `signoff/comparator.toml`, `SIGNOFF OPEN` on `signoff/integrator.toml` and `SIGNOFF FAIL` on `signoff/adc.toml`, where `model_agreement_total_ends` missed and the planted CLKD fault gave no figure; the row now stands in `signoff/pending`, and the timing deck runs a fifth period so that the fault reads as a late edge. Run H, `.ci/run` on a clean clone of commit e5178e7 with those two changes, gave the same figures, `SIGNOFF OPEN` on `signoff/adc.toml`, where only `model_agreement_total_ends` and the listed `ota_folding_width` fault fail, and `SIGNOFF PASS` on `signoff/comparator.toml`; the CLKD fault read -0.51 ns at ss_cold there. Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, low resistors and capacitors), or over the crossing that its row names. `signoff/integrator.toml` adds ss with low passives (ss_passives_low, 1.08 V, -40 C) and ff with high passives (ff_passives_high, 1.32 V, 125 C). "Model" is the real-number model with the block parameters of that corner. "Converter" is `signoff/adc.toml`, where the integrator, the comparator and the feedback DAC are their extracted layouts (the integrator as Magic's netlist with its parallel fingers merged, which `make extraction` writes) and the flip-flop and the CLKD generator are schematics with estimated wire loads. "Block" is `signoff/integrator.toml` and `signoff/comparator.toml`, where the same blocks are Magic's netlists with every finger a device. The margin is taken at the worst figure of the view that decides the row.
 
 | Row | Limit | Model | Converter | Block | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|---|
