@@ -50,23 +50,28 @@ def test_dac_ratio_sets_the_gain(tmp_path):
     assert codes == [250, 6]
 
 
-def leaky_loop(vin, gain_db, rc_ns=101.0, period_ns=25.0):
-    """Code of a loop with a leaky integrator and no delays, stepped exactly a period at a time."""
+def leaky_run(vin, gain_db, rc_ns):
+    """State after a time with the dac at one level, for a leaky integrator with no delays, stepped exactly."""
     gain = 10 ** (gain_db / 20)
     slowed = rc_ns * (1 + 1 / gain)
     leak = 2 / (gain * slowed)
-    decay = math.exp(-leak * period_ns)
 
-    def step(state, one):
+    def run(state, one, time):
         drive = (vin + (-0.5 if one else 0.5)) / slowed
+        decay = math.exp(-leak * time)
         return state * decay + drive / leak * (1 - decay)
+    return run
 
-    state = step(0.0, True)
+
+def leaky_loop(vin, gain_db, rc_ns=101.0, period_ns=25.0):
+    """Code of a loop with a leaky integrator and no delays, stepped exactly a period at a time."""
+    run = leaky_run(vin, gain_db, rc_ns)
+    state = run(0.0, True, period_ns)
     count = 0
     for _ in range(256):
         one = state > 0
         count += one
-        state = step(state, one)
+        state = run(state, one, period_ns)
     return min(count, 255)
 
 
@@ -82,15 +87,7 @@ def late_loop(vin, gain_db, decision_ns, decision_1mv_ns, clkd_ns, dac_ns, rc_ns
     """Code of a leaky loop whose comparator decides later as the overdrive shrinks, and whose flip-flop keeps the
     latch's last decision when CLKD comes first; the dac switches dac_ns after each comparator clock. Also the
     closest that any decision came to CLKD, in ns."""
-    gain = 10 ** (gain_db / 20)
-    slowed = rc_ns * (1 + 1 / gain)
-    leak = 2 / (gain * slowed)
-
-    def run(state, one, time):
-        drive = (vin + (-0.5 if one else 0.5)) / slowed
-        decay = math.exp(-leak * time)
-        return state * decay + drive / leak * (1 - decay)
-
+    run = leaky_run(vin, gain_db, rc_ns)
     # the reset opens on CLKD, with the dac forced to a one until the first counted bit
     state = run(0.0, True, period_ns - clkd_ns)
     latch, before, count, closest = False, True, 0, period_ns
