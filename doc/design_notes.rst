@@ -448,6 +448,9 @@ Preset at the old common mode
 DAC load of the timing bench
    The first timing bench loaded each DAC output with 7.6 kOhm to the summing node instead of the 100 kOhm of Rdac. The load moved the DAC edge at 1 mV of overdrive by less than 10 ps and left CLKD, the margin and the backup edge as they were, and the bench now uses 100 kOhm.
 
+Planted CLKD fault without a figure
+   With the CLKD generator's delay resistor drawn 1 um long, the comparator output settled after CLKD at tt and ss_cold, the flip-flop kept its old bit, and the DAC edge that the timing deck times came after the deck's 100 ns end, so the bench stopped and the fault was not counted as caught (run G of the README). The deck now runs a fifth period, the late decision moves the DAC on the next CLKD, and the fault reads -0.18 ns at tt, -0.51 ns at ss_cold and -0.04 ns at ff_hot (run H of the README for ss_cold; ``signoff sim signoff/adc.toml timing`` on a patched copy for the others).
+
 Model and its parameters
 ------------------------
 
