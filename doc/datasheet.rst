@@ -47,7 +47,7 @@ Ports
      - 40 MHz, 50 % duty
    * - RST_N
      - digital in
-     - Active-low reset, asserted asynchronously
+     - Active-low reset, asserted asynchronously. Must be held low from power-up until VDD and CLK are stable; without it the first VALID after power-up can carry a wrong code.
    * - CODE[7:0]
      - digital out
      - Last code, offset binary, 0 for -0.5 V and 255 near +0.5 V

@@ -103,7 +103,7 @@ Longer runs outside CI are make targets: `make crossings` (the short benches, th
 | VREFP, VREFN | analog in | References, 0.85 V and 0.35 V |
 | IBIAS | analog in | 10 µA sunk into a diode-connected NMOS, for the folding, sink, cascode and common-mode currents; the input pair's tail comes from the internal constant-gm bias |
 | CLK | digital in | 40 MHz, 50 % duty |
-| RST_N | digital in | Active-low reset, asynchronous assertion |
+| RST_N | digital in | Active-low reset, asynchronous assertion. Must be held low from power-up until VDD and CLK are stable; without it the first VALID after power-up can carry a wrong code. |
 | CODE[7:0] | digital out | Last code, offset binary |
 | VALID | digital out | High for one cycle after every conversion |
 
