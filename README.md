@@ -62,7 +62,7 @@ Every figure below comes from the sign-off run in `.ci/run` on a clean clone of 
 | Controller power at 40 MHz (mW, project row) | at most 0.15 | | | 0.121 (flow) | fast | 19 % | met |
 | Power of the converter and the controller (mW, goal) | at most 1.5 | | | 0.807 | tt and the flow's fast corner | 46 % | met |
 
-The input pair's tail comes from a constant-gm bias on rppd, so the loop's unity gain falls less as the die heats. Over the corners and crossings of the design notes' crossing table it spreads from 204.9 MHz to 327.2 MHz, 1.60 times, against 1.8 times on the fixed bias, and at ss, 1.08 V and high passives it falls by 22 % from -40 C to 125 C, against 36 %. At tt the converter takes 0.699 mW from the supply and references, 0.820 mW with the controller (the goal), which is 17.7 pJ per conversion step for the converter and 20.8 pJ with the controller, taken as power over 2^8 times the 153.8 kS/s conversion rate. Outside CI, `make montecarlo` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist (worst 1.55 mV and 0.98 mV), and `make overrange` converted ±0.75 V and then the centre of code 128 exactly at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery). The ten repeat samples of the design notes were not run again with the constant-gm bias.
+The input pair's tail comes from a constant-gm bias on rppd, so the loop's unity gain falls less as the die heats. Over the corners and crossings of the design notes' crossing table it spreads from 204.9 MHz to 327.2 MHz, 1.60 times, against 1.8 times on the fixed bias, and at ss, 1.08 V and high passives it falls by 22 % from -40 C to 125 C, against 36 %. At tt the converter takes 0.686 mW from the supply and references, 0.807 mW with the controller (the goal), which is 17.4 pJ per conversion step for the converter and 20.5 pJ with the controller, taken as power over 2^8 times the 153.8 kS/s conversion rate. Outside CI, `make montecarlo` gave an OTA offset sigma of 0.72 mV over 30 samples at tt on the merged netlist and 0.51 mV on Magic's netlist (worst 1.55 mV and 0.98 mV), and `make overrange` converted ±0.75 V and then the centre of code 128 exactly at tt, ss_cold and ff_hot (design notes, Mismatch and Over-range recovery). The ten repeat samples of the design notes were not run again with the constant-gm bias.
 
 CLKD is CLKC through an 11 kΩ and 100 fF RC into two kit delay cells and a kit buffer. The gates slow with the comparator's transistors and the RC spreads only with the passives, so at every corner and crossing each decision down to 1 mV beyond the comparator's trip points comes before CLKD, and the DAC charge of a period does not depend on when the comparator decided. The latest feedback edge comes 1.87 ns to 3.49 ns after CLKC in the loop (0.07 to 0.14 of a period), and at the ten supply, temperature and passive crossings of the design notes every row that the benches of `make crossings` judge holds: the transistors give the model's codes at the centres of codes 130 and 172 and convert +0.635 mV and +6.689 mV to 128 and 129 at each of them, and the 80 MHz conversion at ss, 1.08 V, 125 C gives the exact code 128. The transfer is not strictly monotonic: the model's 0.025 LSB sweep finds bands of inputs just above a code edge that give the lower code, at most 0.100 LSB, 0.150 LSB and 0.075 LSB wide at tt, ss_cold and ff_hot (doc/datasheet.rst, Monotonicity).
 
